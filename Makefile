@@ -1,0 +1,67 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build netlists typical test signoff pytest blocks clean
+
+# the whole regulator at the typical corner, with its figures
+all: typical
+
+build: netlists ctrl benches/common/frozen.spice
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem, and runs that
+# start together need the undo buffer in memory
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@test -s $@
+
+# block benches run the leaves standalone, with their subckt lines restored
+build/xschem/sub/%.spice: build/xschem/%.spice
+	@mkdir -p $(dir $@)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+build/blocks/.spiceinit:
+	@mkdir -p $(dir $@)
+	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
+	for model in psp103 psp103_nqs r3_cmc mosvar; do \
+	  echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$model.osdi" >> $@; done
+
+BLOCK_BENCHES := $(filter-out benches/blocks/ctrl_%,$(wildcard benches/blocks/*.sp))
+
+# every block bench once, outside CI; logs in build/blocks
+blocks: $(LEAVES:%=build/xschem/sub/%.spice) build/blocks/.spiceinit ctrl
+	@for deck in $(BLOCK_BENCHES); do \
+	  name=$$(basename $$deck .sp); echo "== $$name"; \
+	  (cd benches/blocks && SPICE_USERINIT_DIR=$(abspath build/blocks) ngspice -b $$name.sp > $(abspath build/blocks)/$$name.log 2>&1) \
+	    || echo "$$name failed, see build/blocks/$$name.log"; \
+	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$name.log || true; done
+
+benches/common/frozen.spice: scripts/frozen_code.py
+	python3 $<
+
+include mk/ctrl.mk
+
+typical: build
+	signoff sim signoff/hybrid_ldo.toml function --corner tt
+	signoff sim signoff/hybrid_ldo.toml step --corner tt
+
+test: build pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+# every configuration, whole; SIGNOFF OPEN exits 0 and leaves the misses in signoff/pending
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,238 @@
+comparator offset spread, fixed-seed mismatch, tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../../build/xschem/sub/cmp_sa.spice
+.include ../../build/xschem/sub/clk_buf.spice
+.param vdd=1.2 vref=0.3
+.temp 27
+.option method=gear reltol=1e-4 seed=11
+
+vin vin 0 {vdd}
+vclk pad 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rpad pad clkpad 50
+xbuf vin 0 clkpad clk clk_buf
+
+* inn ramps 0.1 mV a cycle through the same 44 kohm and 1 pF as inp
+vp ps 0 {vref}
+vn ns 0 pwl(0 {vref-6m} 20n {vref-6m} 1220n {vref+6m})
+
+* comparators
+rp0 ps inp0 44k
+xcp0 inp0 0 cap_cmim w=25.8u l=25.8u
+rn0 ns inn0 44k
+xcn0 inn0 0 cap_cmim w=25.8u l=25.8u
+x0 vin 0 inp0 inn0 clk q0 qb0 cmp_sa
+cq0 q0 0 3f
+cqb0 qb0 0 3f
+rp1 ps inp1 44k
+xcp1 inp1 0 cap_cmim w=25.8u l=25.8u
+rn1 ns inn1 44k
+xcn1 inn1 0 cap_cmim w=25.8u l=25.8u
+x1 vin 0 inp1 inn1 clk q1 qb1 cmp_sa
+cq1 q1 0 3f
+cqb1 qb1 0 3f
+rp2 ps inp2 44k
+xcp2 inp2 0 cap_cmim w=25.8u l=25.8u
+rn2 ns inn2 44k
+xcn2 inn2 0 cap_cmim w=25.8u l=25.8u
+x2 vin 0 inp2 inn2 clk q2 qb2 cmp_sa
+cq2 q2 0 3f
+cqb2 qb2 0 3f
+rp3 ps inp3 44k
+xcp3 inp3 0 cap_cmim w=25.8u l=25.8u
+rn3 ns inn3 44k
+xcn3 inn3 0 cap_cmim w=25.8u l=25.8u
+x3 vin 0 inp3 inn3 clk q3 qb3 cmp_sa
+cq3 q3 0 3f
+cqb3 qb3 0 3f
+rp4 ps inp4 44k
+xcp4 inp4 0 cap_cmim w=25.8u l=25.8u
+rn4 ns inn4 44k
+xcn4 inn4 0 cap_cmim w=25.8u l=25.8u
+x4 vin 0 inp4 inn4 clk q4 qb4 cmp_sa
+cq4 q4 0 3f
+cqb4 qb4 0 3f
+rp5 ps inp5 44k
+xcp5 inp5 0 cap_cmim w=25.8u l=25.8u
+rn5 ns inn5 44k
+xcn5 inn5 0 cap_cmim w=25.8u l=25.8u
+x5 vin 0 inp5 inn5 clk q5 qb5 cmp_sa
+cq5 q5 0 3f
+cqb5 qb5 0 3f
+rp6 ps inp6 44k
+xcp6 inp6 0 cap_cmim w=25.8u l=25.8u
+rn6 ns inn6 44k
+xcn6 inn6 0 cap_cmim w=25.8u l=25.8u
+x6 vin 0 inp6 inn6 clk q6 qb6 cmp_sa
+cq6 q6 0 3f
+cqb6 qb6 0 3f
+rp7 ps inp7 44k
+xcp7 inp7 0 cap_cmim w=25.8u l=25.8u
+rn7 ns inn7 44k
+xcn7 inn7 0 cap_cmim w=25.8u l=25.8u
+x7 vin 0 inp7 inn7 clk q7 qb7 cmp_sa
+cq7 q7 0 3f
+cqb7 qb7 0 3f
+rp8 ps inp8 44k
+xcp8 inp8 0 cap_cmim w=25.8u l=25.8u
+rn8 ns inn8 44k
+xcn8 inn8 0 cap_cmim w=25.8u l=25.8u
+x8 vin 0 inp8 inn8 clk q8 qb8 cmp_sa
+cq8 q8 0 3f
+cqb8 qb8 0 3f
+rp9 ps inp9 44k
+xcp9 inp9 0 cap_cmim w=25.8u l=25.8u
+rn9 ns inn9 44k
+xcn9 inn9 0 cap_cmim w=25.8u l=25.8u
+x9 vin 0 inp9 inn9 clk q9 qb9 cmp_sa
+cq9 q9 0 3f
+cqb9 qb9 0 3f
+rp10 ps inp10 44k
+xcp10 inp10 0 cap_cmim w=25.8u l=25.8u
+rn10 ns inn10 44k
+xcn10 inn10 0 cap_cmim w=25.8u l=25.8u
+x10 vin 0 inp10 inn10 clk q10 qb10 cmp_sa
+cq10 q10 0 3f
+cqb10 qb10 0 3f
+rp11 ps inp11 44k
+xcp11 inp11 0 cap_cmim w=25.8u l=25.8u
+rn11 ns inn11 44k
+xcn11 inn11 0 cap_cmim w=25.8u l=25.8u
+x11 vin 0 inp11 inn11 clk q11 qb11 cmp_sa
+cq11 q11 0 3f
+cqb11 qb11 0 3f
+
+.tran 20p 1240n
+
+.control
+run
+let sum = 0
+let sum2 = 0
+let count = 0
+meas tran tq0 when v(q0)=0.6 fall=1 td=25n
+if tq0 > 0
+  meas tran vt0 find v(inn0) at=tq0
+  meas tran vp0 find v(inp0) at=tq0
+  let off0 = (vt0 - vp0) * 1e3
+  echo "offset_0_mv = $&off0"
+  let sum = sum + off0
+  let sum2 = sum2 + off0 * off0
+  let count = count + 1
+end
+meas tran tq1 when v(q1)=0.6 fall=1 td=25n
+if tq1 > 0
+  meas tran vt1 find v(inn1) at=tq1
+  meas tran vp1 find v(inp1) at=tq1
+  let off1 = (vt1 - vp1) * 1e3
+  echo "offset_1_mv = $&off1"
+  let sum = sum + off1
+  let sum2 = sum2 + off1 * off1
+  let count = count + 1
+end
+meas tran tq2 when v(q2)=0.6 fall=1 td=25n
+if tq2 > 0
+  meas tran vt2 find v(inn2) at=tq2
+  meas tran vp2 find v(inp2) at=tq2
+  let off2 = (vt2 - vp2) * 1e3
+  echo "offset_2_mv = $&off2"
+  let sum = sum + off2
+  let sum2 = sum2 + off2 * off2
+  let count = count + 1
+end
+meas tran tq3 when v(q3)=0.6 fall=1 td=25n
+if tq3 > 0
+  meas tran vt3 find v(inn3) at=tq3
+  meas tran vp3 find v(inp3) at=tq3
+  let off3 = (vt3 - vp3) * 1e3
+  echo "offset_3_mv = $&off3"
+  let sum = sum + off3
+  let sum2 = sum2 + off3 * off3
+  let count = count + 1
+end
+meas tran tq4 when v(q4)=0.6 fall=1 td=25n
+if tq4 > 0
+  meas tran vt4 find v(inn4) at=tq4
+  meas tran vp4 find v(inp4) at=tq4
+  let off4 = (vt4 - vp4) * 1e3
+  echo "offset_4_mv = $&off4"
+  let sum = sum + off4
+  let sum2 = sum2 + off4 * off4
+  let count = count + 1
+end
+meas tran tq5 when v(q5)=0.6 fall=1 td=25n
+if tq5 > 0
+  meas tran vt5 find v(inn5) at=tq5
+  meas tran vp5 find v(inp5) at=tq5
+  let off5 = (vt5 - vp5) * 1e3
+  echo "offset_5_mv = $&off5"
+  let sum = sum + off5
+  let sum2 = sum2 + off5 * off5
+  let count = count + 1
+end
+meas tran tq6 when v(q6)=0.6 fall=1 td=25n
+if tq6 > 0
+  meas tran vt6 find v(inn6) at=tq6
+  meas tran vp6 find v(inp6) at=tq6
+  let off6 = (vt6 - vp6) * 1e3
+  echo "offset_6_mv = $&off6"
+  let sum = sum + off6
+  let sum2 = sum2 + off6 * off6
+  let count = count + 1
+end
+meas tran tq7 when v(q7)=0.6 fall=1 td=25n
+if tq7 > 0
+  meas tran vt7 find v(inn7) at=tq7
+  meas tran vp7 find v(inp7) at=tq7
+  let off7 = (vt7 - vp7) * 1e3
+  echo "offset_7_mv = $&off7"
+  let sum = sum + off7
+  let sum2 = sum2 + off7 * off7
+  let count = count + 1
+end
+meas tran tq8 when v(q8)=0.6 fall=1 td=25n
+if tq8 > 0
+  meas tran vt8 find v(inn8) at=tq8
+  meas tran vp8 find v(inp8) at=tq8
+  let off8 = (vt8 - vp8) * 1e3
+  echo "offset_8_mv = $&off8"
+  let sum = sum + off8
+  let sum2 = sum2 + off8 * off8
+  let count = count + 1
+end
+meas tran tq9 when v(q9)=0.6 fall=1 td=25n
+if tq9 > 0
+  meas tran vt9 find v(inn9) at=tq9
+  meas tran vp9 find v(inp9) at=tq9
+  let off9 = (vt9 - vp9) * 1e3
+  echo "offset_9_mv = $&off9"
+  let sum = sum + off9
+  let sum2 = sum2 + off9 * off9
+  let count = count + 1
+end
+meas tran tq10 when v(q10)=0.6 fall=1 td=25n
+if tq10 > 0
+  meas tran vt10 find v(inn10) at=tq10
+  meas tran vp10 find v(inp10) at=tq10
+  let off10 = (vt10 - vp10) * 1e3
+  echo "offset_10_mv = $&off10"
+  let sum = sum + off10
+  let sum2 = sum2 + off10 * off10
+  let count = count + 1
+end
+meas tran tq11 when v(q11)=0.6 fall=1 td=25n
+if tq11 > 0
+  meas tran vt11 find v(inn11) at=tq11
+  meas tran vp11 find v(inp11) at=tq11
+  let off11 = (vt11 - vp11) * 1e3
+  echo "offset_11_mv = $&off11"
+  let sum = sum + off11
+  let sum2 = sum2 + off11 * off11
+  let count = count + 1
+end
+let mean = sum / count
+let sigma = sqrt((sum2 - count * mean * mean) / (count - 1))
+echo "samples = $&count"
+echo "offset_mean_mv = $&mean"
+echo "offset_sigma_mv = $&sigma"
+.endc
+.end

@@ -1,0 +1,3 @@
+* supply through its source impedance
+vsupply supply 0 {vdd}
+rsupply supply vin 0.5

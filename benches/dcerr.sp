@@ -1,0 +1,19 @@
+hybrid LDO untrimmed DC error: 0.2 and 2 mA from the operating point, clock running, code 0
+.include common/supply.spice
+.include common/signals.spice
+.include common/analog.spice
+.param clock_delay=2n load=0.2m
+vjoin fb_tap fb_in 0
+iload vout 0 {load}
+
+.control
+foreach load_value 0.2m 2m
+  alterparam load = $load_value
+  reset
+  tran 1n 300n
+  meas tran vout_settled avg v(vout) from=200n to=300n
+  let vout_error_mv = (vout_settled - 0.9)*1e3
+  echo mark load $load_value flags $&v(flag_lo_in)[length(v(flag_lo_in))-1] $&v(flag_hi_in)[length(v(flag_hi_in))-1]
+  print vout_error_mv
+end
+.endc

@@ -1,0 +1,27 @@
+hybrid LDO ripple: 1 mA after a forced code above the load is released
+.include common/supply.spice
+.include common/signals.spice
+.include common/reset.spice
+.include common/code.spice
+.include common/regulator.spice
+.include ../spice/ldo_ctrl_cosim.spice
+
+* 32 units carry more than 1 mA at every corner, so the release starts from a state that can hunt
+.param clock_delay=2n code=32 release=200n window_start=1u window_stop=3u
+.csparam clock_delay={clock_delay} release={release} window_start={window_start} window_stop={window_stop}
+voverride override_level 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+roverride override_level override 1k
+iload vout 0 1m
+
+.tran 1n {window_stop}
+
+.control
+run
+echo mark clock_delay $&clock_delay
+echo mark period $&period
+echo mark window_start $&window_start
+echo mark window_stop $&window_stop
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.data v(vout) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
+.endc

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before circuit design by reviewers who were given only the specification and the
+plan, and who worked concrete failing cases through it by hand. A second review of the plan added
+cases 13 to 15. Each row gives the case, its severity, what the design does about it and the bench or
+run that covers it. A row whose cover is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Phase margin measured at a frozen code of 32 finds no crossover at most loads, because 32 units
+       carry more than the load, the pass device cuts off and VOUT leaves regulation.
+     - serious
+     - Margin is taken at code 0 and at the release-start code, where the pass device carries about
+       0.15 mA. Every frozen-code bench checks its operating point first (VOUT within 30 mV, pass
+       current at least 0.1 mA, both flags clear) and voids the run when it does not hold.
+     - ``stability``, ``noise`` and ``psrr`` benches through ``benches/common/opcheck.spice``. The
+       case at fast_hot, 0.2 mA, code 32 that must fail the check is pending.
+   * - 2
+     - The fb tap (44 kOhm Thevenin) with the OTA and comparator input capacitance puts a pole near the
+       unity-gain frequency.
+     - serious
+     - The ladder carries a cap_cmim across each section in proportion to its conductance.
+     - ``loop_gain`` block bench (fb/VOUT within 0.92 dB and 2.8 degrees at 160 MHz at fast_hot);
+       ``stability`` bench with the whole analog part on the ladder.
+   * - 3
+     - A buffer built on a PMOS follower cannot pull the pass gate below about 0.6 V, so at slow_cold,
+       1.1 V and 2 mA the pass device starves.
+     - serious
+     - The buffer's output device is an NMOS that pulls the gate towards ground, and the OTA inputs are
+       swapped to keep the loop negative.
+     - ``loop_op`` block bench (gate at 0.31 V at slow_cold, 2 mA); ``function`` and ``dcerr`` rows at
+       slow_cold.
+   * - 4
+     - Droop depends on where the load step falls in the clock period, and one phase never finds the
+       worst case.
+     - serious
+     - The step bench steps the load at four phases 2.5 ns apart and reports the worst.
+     - ``step`` bench. The model's droop against phase is pending with the model.
+   * - 5
+     - Release took longer than the step and function benches, and a load leaving while the array is
+       still on was never measured.
+     - serious
+     - R = 4. Overshoot is taken after a down step 100 ns after each up step and after a long dwell at
+       2 mA, and the worse is reported. The ripple window opens after the release.
+     - ``step`` and ``ripple`` benches. Bench run times are in ``doc/throughput.rst``.
+   * - 6
+     - Releasing units one at a time can walk a settled VOUT into a threshold with worst-case offsets.
+     - serious
+     - Release budget of 10 mV per corner; the unit current spread may be limited by the driver.
+     - Pending: the model's map over offsets, and a step run at fast_hot with VREF shifted.
+   * - 7
+     - With the code register clock-gated at zero, OVERRIDE could not load it, and a bypass multiplexer
+       would drop a forced code on release. Comparator latches could be sampled before they resolve.
+     - serious
+     - OVERRIDE opens the clock gate and loads the register every cycle; on release the controller
+       holds and then releases from the forced code. RST_N is held low for two cycles in every
+       transient and until VIN reaches 90% at start-up.
+     - ``readback`` bench (a forced code of 8 released into hold and release); the Icarus smoke test
+       ``tests/ctrl``. The logic bench and reset test of the lock are pending.
+   * - 8
+     - Read-back of codes 65 and 127 cannot be exact, because the clamp makes them read 64.
+     - minor
+     - The expected read-back is min(code, 64).
+     - ``readback`` bench; ``tests/test_measure.py`` (65 expected as 64).
+   * - 9
+     - The unity-gain window bounded neither droop nor overshoot, and at fast_hot the array could hunt
+       between the thresholds.
+     - serious
+     - The mid-band VOUT change is bounded, the controller waits W samples after each step, and the
+       unit spread may be limited.
+     - ``step`` bench at every corner; the model's limit-cycle map is pending.
+   * - 10
+     - Bench lengths had no measured simulator throughput behind them.
+     - serious
+     - Throughput was measured on the whole regulator at tt before bench lengths were set.
+     - ``doc/throughput.rst``.
+   * - 11
+     - Ungated flip-flops in the controller cost half its current budget.
+     - minor
+     - Every register but the two flag registers is clock-gated while settled.
+     - ``iq`` bench with the controller as kit cells.
+   * - 12
+     - A pass gate held against ground caps PSRR at 10 kHz near 30 dB.
+     - minor
+     - The buffer's load is a PMOS diode from VIN, so the pass gate follows VIN at low frequency.
+     - ``psrr`` bench at 1.1 V.
+   * - 13
+     - The ripple run starts settled with code zero, so it cannot see a limit cycle after a
+       disturbance at fast_hot, where a code above the load halves and steps again.
+     - serious
+     - Each ripple run starts with OVERRIDE forcing code 32, above a 1 mA load at every corner, and
+       releases it. The window opens after the release, and the highest code in the window is a row
+       of the project's own (``ripple_code``, at most 0).
+     - ``ripple`` bench at every corner and with mismatch.
+   * - 14
+     - The droop, overshoot and PSRR rows bind the extracted core, but no bench puts the extraction
+       into the whole regulator.
+     - serious
+     - Once ldo_core is drawn, its extracted netlist replaces the schematic in hybrid_ldo through the
+       configuration's layout key, so that ``step`` and ``psrr`` simulate it at every corner.
+     - Pending: the drawn core is not built yet (``ldo_core_layout`` in ``signoff/pending``).
+   * - 15
+     - The OTA's bandwidth window and the floor of the mid-band change contradict each other, because
+       the pass device's gm grows with load.
+     - serious
+     - The design keeps the 13 MHz floor as the aim and reports the spread measured over 0.1 to 2 mA.
+       The 80 mV floor on the mid-band change is not used as a limit.
+     - ``loop_gain`` block bench: 10.9, 28.8 and 38.1 MHz at 0.2, 1 and 2 mA at tt. The floor is not
+       yet met at 0.2 mA (7 to 11 MHz).
