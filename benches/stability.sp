@@ -38,6 +38,9 @@ foreach load_value 0.2m 1m 2m
       let pm_deg = 180 + phase_at_crossover
       echo mark load $&load_now code $&code_now crossover $&crossover
       print pm_deg
+      * the check runs with the loop closed, since the break holds fb_in in a transient
+      alter lbreak = 1e-12
+      alter cinject = 1e-18
       .include common/opcheck.spice
     end
   end

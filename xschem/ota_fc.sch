@@ -70,10 +70,10 @@ C {lab_pin.sym} 980 410 0 1 {name=l42 lab=vcn}
 C {lab_pin.sym} 980 470 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 980 440 0 1 {name=l44 lab=VSS}
 T {cascode gate bias} 1020 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1380 440 0 0 {name=R1 w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1380 440 0 0 {name=R1 w=0.5e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1380 410 0 1 {name=l45 lab=OUT}
 C {lab_pin.sym} 1380 470 0 1 {name=l46 lab=nz}
-T {sets the mid-band gain} 1440 390 0 0 0.2 0.2 {}
+T {sets the mid-band gain, 56 kohm, low enough to keep the output pole above the 2 mA crossover} 1440 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 120 660 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 630 0 1 {name=l47 lab=nz}
 C {lab_pin.sym} 120 690 0 1 {name=l48 lab=VSS}
