@@ -22,15 +22,19 @@ run that covers it. A row whose cover is not built yet says so.
      - Margin is taken at code 0 and at the release-start code, where the pass device carries about
        0.15 mA. Every frozen-code bench checks its operating point first (VOUT within 30 mV, pass
        current at least 0.1 mA, both flags clear) and voids the run when it does not hold.
-     - ``stability``, ``noise`` and ``psrr`` benches through ``benches/common/opcheck.spice``. The
-       case at fast_hot, 0.2 mA, code 32 that must fail the check is pending.
+     - ``stability``, ``noise`` and ``psrr`` benches through ``benches/common/opcheck.spice``;
+       ``tests/test_opcheck.py`` runs the noise bench at fast_hot, 0.2 mA, code 32 and expects the
+       check to void the run.
    * - 2
      - The fb tap (44 kOhm Thevenin) with the OTA and comparator input capacitance puts a pole near the
        unity-gain frequency.
      - serious
-     - The ladder carries a cap_cmim across each section in proportion to its conductance.
-     - ``loop_gain`` block bench (fb/VOUT within 0.92 dB and 2.8 degrees at 160 MHz at fast_hot);
-       ``stability`` bench with the whole analog part on the ladder.
+     - The fb divider and the threshold ladder are separate strings, each with a cap_cmim across
+       every section in proportion to its conductance. Keeping the comparators off the fb string
+       also keeps their kickback off the OTA input (see ``doc/notes/ladder-kickback-on-fb.md``).
+     - ``ladder_ac`` block bench at tt: fb/VOUT within 0.47 dB and 2.4 degrees up to 160 MHz with
+       the OTA and comparator input pairs on the taps. ``stability`` bench with the whole analog part
+       on the ladder. The other corners are not run yet.
    * - 3
      - A buffer built on a PMOS follower cannot pull the pass gate below about 0.6 V, so at slow_cold,
        1.1 V and 2 mA the pass device starves.
@@ -38,7 +42,9 @@ run that covers it. A row whose cover is not built yet says so.
      - The buffer's output device is an NMOS that pulls the gate towards ground, and the OTA inputs are
        swapped to keep the loop negative.
      - ``loop_op`` block bench (gate at 0.31 V at slow_cold, 2 mA); ``function`` and ``dcerr`` rows at
-       slow_cold.
+       slow_cold. The buffer is an NMOS common-source stage with a PMOS diode load mirrored 1:20 to
+       the pass device, not yet a shunt-feedback stage, and its output resistance (about 1.4 kOhm at
+       2 mA, estimated) is above the 1 kOhm budget.
    * - 4
      - Droop depends on where the load step falls in the clock period, and one phase never finds the
        worst case.
@@ -97,9 +103,10 @@ run that covers it. A row whose cover is not built yet says so.
      - The ripple run starts settled with code zero, so it cannot see a limit cycle after a
        disturbance at fast_hot, where a code above the load halves and steps again.
      - serious
-     - Each ripple run starts with OVERRIDE forcing code 32, above a 1 mA load at every corner, and
-       releases it. The window opens after the release, and the highest code in the window is a row
-       of the project's own (``ripple_code``, at most 0).
+     - Each ripple run starts with OVERRIDE forcing code 28, above a 1 mA load at every corner, and
+       releases it at 200 ns. The window opens at 2 us, after the slowest release and five recovery
+       time constants, and the highest code in the window is a row of the project's own
+       (``ripple_code``, at most 0).
      - ``ripple`` bench at every corner and with mismatch.
    * - 14
      - The droop, overshoot and PSRR rows bind the extracted core, but no bench puts the extraction
@@ -114,5 +121,6 @@ run that covers it. A row whose cover is not built yet says so.
      - serious
      - The design keeps the 13 MHz floor as the aim and reports the spread measured over 0.1 to 2 mA.
        The 80 mV floor on the mid-band change is not used as a limit.
-     - ``loop_gain`` block bench: 10.9, 28.8 and 38.1 MHz at 0.2, 1 and 2 mA at tt. The floor is not
-       yet met at 0.2 mA (7 to 11 MHz).
+     - ``stability`` bench at tt: crossover at 10.3, 27.3 and 36.6 MHz at 0.2, 1 and 2 mA, phase
+       margin 71.9, 61.8 and 55.7 degrees. The 13 MHz floor is not met at 0.2 mA. It stays an aim
+       rather than a limit, because the binding rows it serves (droop, phase margin) are met at tt.

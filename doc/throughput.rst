@@ -26,15 +26,74 @@ project's 8-core machine.
      - 1170
 
 ngspice lowers the truncation tolerance to 1 whenever XSPICE devices are present, which the
-co-simulated controller brings in. Its bridges have explicit delays and edges, so the project sets
-``xtrtol=7`` (the analog default) through the configuration's ``[spice]`` options, with
-``method=gear`` and ``reltol=1e-3``. Every bench uses a print step of 1 ns, since a smaller print step
-caps ngspice's time step as well.
+co-simulated controller brings in. Raising it back with ``xtrtol=7`` was the largest single gain,
+but it let one mismatch sample stop with a timestep too small (``doc/notes/sim-timestep-too-small.md``),
+so the configuration keeps ngspice's default there and runs with ``method=gear``, ``reltol=1e-3``
+and ``rshunt=1e12``. The small-signal and DC benches, which use the analog blocks alone, tighten
+``reltol`` to 1e-4 in their own fixture. Every bench uses a print step of 1 ns, since a smaller print
+step caps ngspice's time step as well.
 
-At about 64 CPU seconds per microsecond of settled operation, the function bench (4 us) and the step
-bench (4.4 us) each stay well inside the 10 CPU minutes allowed for one transistor run.
+With these settings the whole regulator runs at about 1.2 to 1.5 CPU minutes per microsecond, so
+the longest transients (step, 4.4 us, and start-up, 6 us) stay inside the 10 CPU minutes allowed
+for one transistor run. The ripple bench starts with a forced code, waits 2 us for the release and
+measures for 2 us more.
 
 Bench CPU times
 ---------------
 
-RUNTIMES
+Wall time of each run in the sign-off run of 2026-12-22 (``signoff run signoff/hybrid_ldo.toml``,
+8 runs at a time, one ngspice thread each, so wall time is close to CPU time). The whole run took
+16.8 minutes and 114 CPU minutes. The dcerr and stability figures were taken before their fixture
+moved to ``reltol=1e-4``, which about doubles them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - function (4 us)
+     - 3
+     - 313 s
+     - 884 s
+   * - step (4.4 us)
+     - 3
+     - 358 s
+     - 1001 s
+   * - ripple (4 us)
+     - 8
+     - 314 s
+     - 2354 s
+   * - startup (6 us)
+     - 3
+     - 355 s
+     - 1038 s
+   * - iq (0.8 us, controller as 231 kit cells)
+     - 1
+     - 319 s
+     - 319 s
+   * - readback (1.4 us)
+     - 1
+     - 112 s
+     - 112 s
+   * - flags (1.2 us)
+     - 1
+     - 84 s
+     - 84 s
+   * - dcerr (2 x 300 ns)
+     - 30
+     - 34 s
+     - 814 s
+   * - stability (5 or 6 ac runs and checks)
+     - 3
+     - 81 s
+     - 224 s
+   * - noise
+     - 3
+     - 15 s
+     - 43 s
+   * - psrr
+     - 3
+     - 14 s
+     - 41 s

@@ -86,8 +86,10 @@ def step(run):
 def ripple(run):
     start, stop = run.mark("window_start"), run.mark("window_stop")
     codes = measure.codes(run.wave, COUNT_PINS, run.clock_instants(start, stop), run.supply)
+    # the controller's own steps after the forced code is released
+    released = measure.codes(run.wave, COUNT_PINS, run.clock_instants(run.mark("release"), start), run.supply)
     return {"ripple_mvpp": [measure.peak_to_peak_mv(run.wave, "v(vout)", start, stop)],
-            "code_max": [int(codes.max())]}
+            "code_max": [int(codes.max())], "array_steps": [measure.changes(released)]}
 
 
 def startup(run):

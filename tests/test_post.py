@@ -100,7 +100,7 @@ def test_release_must_hold_and_step_down_by_one(tmp_path):
 def test_a_missing_mark_fails(tmp_path):
     time = numpy.linspace(0, 1e-6, 11)
     run = write_run(tmp_path, "ripple", {"time": time, "v(vout)": 0.9 + 0 * time, **code_columns(time, 0 * time.astype(int))},
-                    {"window_start": 100e-9})
+                    {"window_start": 100e-9, "release": 50e-9})
     with pytest.raises(post.WaveformError):
         post.ripple(run)
 
@@ -110,3 +110,15 @@ def test_main_fails_on_a_missing_run(tmp_path, monkeypatch, capsys):
     assert post.main(["ripple"]) == 1
     assert "error" in capsys.readouterr().err
     assert post.main(["nobench"]) == 2
+
+
+def test_ripple_window_and_release_steps(tmp_path):
+    time = numpy.linspace(0, 4e-6, 40001)
+    code = numpy.where(time < 200e-9, 28, numpy.where(time < 260e-9, 14, numpy.where(time < 400e-9, 7, 0))).astype(int)
+    vout = 0.9 + 0.5e-3 * numpy.sin(2 * numpy.pi * 1e6 * time)
+    run = write_run(tmp_path, "ripple", {"time": time, "v(vout)": vout, **code_columns(time, code)},
+                    {"release": 200e-9, "window_start": 2e-6, "window_stop": 4e-6})
+    figures = post.ripple(run)
+    assert figures["ripple_mvpp"][0] == pytest.approx(1.0, rel=1e-3)
+    assert figures["code_max"] == [0]
+    assert figures["array_steps"] == [2]

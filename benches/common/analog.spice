@@ -4,6 +4,10 @@
 .include ../../spice/ldo_core.spice
 .include ../../spice/pmos_array.spice
 .include frozen.spice
+
+* these short runs stopped with 'timestep too small' at the supply node at reltol=1e-3, so they
+* run at the kit's tighter tolerance, which they can afford
+.option reltol=1e-4
 xdut vin 0 vout vref clk fb_tap fb_in flag_lo_in flag_hi_in clk_int
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
