@@ -41,7 +41,40 @@ controller steps a 64-unit PMOS array until VOUT returns, then releases it one u
 
 ## Results
 
-FIGURES
+The figures below come from the sign-off run of 2026-12-22 (`signoff run signoff/hybrid_ldo.toml`,
+corners tt, slow_cold and fast_hot, mismatch samples as the limits name them), in which every block
+is simulated from its schematic netlist with estimated wire loads. No block is drawn yet, so no figure
+comes from an extracted layout, and the Python model is not built yet. The dcerr and stability
+figures come from the reruns of those two benches the same day, after their fixture moved to the
+tighter tolerance (`signoff sim signoff/hybrid_ldo.toml dcerr`, likewise `stability`).
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| settled VOUT error, 0.2-2-0.2 mA, tt | within ±30 mV | +2.4 mV | tt | met (schematic) |
+| settled VOUT error, every corner | within ±30 mV | +10.8 mV | fast_hot | met (schematic) |
+| droop, 0.2 to 2 mA, 1 ns edges, four clock phases | at most 180 mV | 67.4 mV | fast_hot | met (schematic, not extracted) |
+| overshoot, 2 to 0.2 mA, settled and 100 ns after the up step | at most 180 mV | 57.6 mV | slow_cold | met (schematic, not extracted) |
+| ripple, 2 us at 1 mA after a forced code is released | at most 3 mVpp | 0.20 mVpp | fast_hot | met (schematic) |
+| ripple, fixed-seed mismatch, 5 samples | at most 3 mVpp | 0.19 mVpp | tt | met (schematic) |
+| output noise, 10 Hz to 100 kHz, 1 mA, .noise estimate | at most 80 uVrms | 95.4 uVrms | fast_hot | missed (schematic); 85.0 at tt, 77.3 at slow_cold |
+| untrimmed DC error, 0.2 and 2 mA, 1.1 and 1.32 V, 5 samples | within ±30 mV | +14.2 mV | fast_hot, 1.32 V | met (schematic) |
+| PSRR at 10 kHz, 1 mA, VIN 1.1 V | at least 30 dB | 33.2 dB | fast_hot | met (schematic, not extracted) |
+| phase margin, 0.2 to 2 mA, code 0 and release-start code | at least 45 deg | 52.3 deg | fast_hot, 2 mA | met (schematic) |
+| quiescent current, clock running, controller as kit cells | at most 250 uA | 116.2 uA | tt | met (schematic) |
+| start-up from a 1 us VIN ramp | at most 5 us | 0.21 us | slow_cold | met (schematic) |
+| forced-code read-back on pins and array gates | 0 errors | 0 | tt | met (schematic) |
+| low flag trip, minus 0.84 V | within ±10 mV | +1.8 mV | tt | met (schematic) |
+| high flag trip, minus 0.96 V | within ±10 mV | +6.5 mV | tt | met (schematic) |
+| droop, stretch | at most 120 mV | 67.4 mV | fast_hot | met (schematic) |
+| recovery to ±15 mV, stretch | at most 300 ns | 188 ns | slow_cold | met (schematic) |
+| model droop against transistors | within 20% | not built | | pending |
+| controller logic bench, reset test, flow slack and routing | | not built | | pending |
+
+The project's own rows: the array code changes during the function sequence at tt (0 changes,
+missed: the analog loop alone holds the specified step at the edge of the band), the controller
+halves and releases a forced code at tt (5 changes, met), and the code stays zero in the ripple
+window (0 at every corner, met). Every unmet row and every part not built yet is listed with its
+reason in `signoff/pending`.
 
 ## Use
 
