@@ -81,9 +81,11 @@ run that covers it. A row whose cover is not built yet says so.
      - The unity-gain window bounded neither droop nor overshoot, and at fast_hot the array could hunt
        between the thresholds.
      - serious
-     - The mid-band VOUT change is bounded, the controller waits W samples after each step, and the
-       unit spread may be limited.
-     - ``step`` bench at every corner; the model's limit-cycle map is pending.
+     - The mid-band VOUT change is to be bounded, the controller waits W samples after each step, and
+       the unit spread may be limited.
+     - ``step`` bench at every corner (worst droop 67.4 mV at fast_hot, worst overshoot 57.6 mV at
+       slow_cold). The mid-band change is not measured on its own yet, and the model's limit-cycle
+       map is pending.
    * - 10
      - Bench lengths had no measured simulator throughput behind them.
      - serious

@@ -41,10 +41,9 @@ measures for 2 us more.
 Bench CPU times
 ---------------
 
-Wall time of each run in the sign-off run of 2026-12-22 (``signoff run signoff/hybrid_ldo.toml``,
-8 runs at a time, one ngspice thread each, so wall time is close to CPU time). The whole run took
-16.8 minutes and 114 CPU minutes. The dcerr and stability figures were taken before their fixture
-moved to ``reltol=1e-4``, which about doubles them.
+Wall time of each run in the sign-off run that ``.ci/run`` made on 2026-12-22 in a fresh clone
+(``signoff run signoff/hybrid_ldo.toml``, 8 runs at a time, one ngspice thread each, so wall time is
+close to CPU time). The whole ``.ci/run`` took 20.5 minutes and 142 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -55,45 +54,45 @@ moved to ``reltol=1e-4``, which about doubles them.
      - All runs
    * - function (4 us)
      - 3
-     - 313 s
-     - 884 s
+     - 317 s
+     - 889 s
    * - step (4.4 us)
      - 3
-     - 358 s
-     - 1001 s
+     - 353 s
+     - 981 s
    * - ripple (4 us)
      - 8
-     - 314 s
-     - 2354 s
+     - 345 s
+     - 2535 s
    * - startup (6 us)
      - 3
-     - 355 s
-     - 1038 s
+     - 390 s
+     - 1139 s
    * - iq (0.8 us, controller as 231 kit cells)
      - 1
-     - 319 s
-     - 319 s
+     - 342 s
+     - 342 s
    * - readback (1.4 us)
      - 1
-     - 112 s
-     - 112 s
+     - 124 s
+     - 124 s
    * - flags (1.2 us)
      - 1
-     - 84 s
-     - 84 s
+     - 82 s
+     - 82 s
    * - dcerr (2 x 300 ns)
      - 30
-     - 34 s
-     - 814 s
-   * - stability (5 or 6 ac runs and checks)
+     - 69 s
+     - 1752 s
+   * - stability (5 or 6 ac runs, each with its check)
      - 3
-     - 81 s
-     - 224 s
+     - 185 s
+     - 508 s
    * - noise
      - 3
-     - 15 s
-     - 43 s
+     - 31 s
+     - 83 s
    * - psrr
      - 3
-     - 14 s
-     - 41 s
+     - 34 s
+     - 93 s

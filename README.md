@@ -41,12 +41,11 @@ controller steps a 64-unit PMOS array until VOUT returns, then releases it one u
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-22 (`signoff run signoff/hybrid_ldo.toml`,
-corners tt, slow_cold and fast_hot, mismatch samples as the limits name them), in which every block
-is simulated from its schematic netlist with estimated wire loads. No block is drawn yet, so no figure
-comes from an extracted layout, and the Python model is not built yet. The dcerr and stability
-figures come from the reruns of those two benches the same day, after their fixture moved to the
-tighter tolerance (`signoff sim signoff/hybrid_ldo.toml dcerr`, likewise `stability`).
+The figures below come from the sign-off run that `.ci/run` made on 2026-12-22 in a fresh clone
+(`signoff run signoff/hybrid_ldo.toml`, corners tt, slow_cold and fast_hot, mismatch samples as the
+limits name them), in which every block is simulated from its schematic netlist with estimated wire
+loads. No block is drawn yet, so no figure comes from an extracted layout, and the Python model is
+not built yet. The verdict of that run is SIGNOFF OPEN: every failure is on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
