@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before circuit design by reviewers who were given only the specification and the
 plan, and who worked concrete failing cases through it by hand. A second review of the plan added
 cases 13 to 15. Each row gives the case, its severity, what the design does about it and the bench or
-run that covers it. A row whose cover is not built yet says so.
+run that covers it. A row whose cover is not built yet says so. Every figure in the table comes from
+schematic simulation on 2026-12-22: the block benches named in ``benches/blocks``, or the sign-off
+run that ``.ci/run`` made in a fresh clone.
 
 .. list-table::
    :header-rows: 1
