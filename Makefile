@@ -49,9 +49,10 @@ benches/common/frozen.spice: scripts/frozen_code.py
 
 include mk/ctrl.mk
 
+# both benches run even when the first misses a row; the exit status tells whether every row was met
 typical: build
-	signoff sim signoff/hybrid_ldo.toml function --corner tt
-	signoff sim signoff/hybrid_ldo.toml step --corner tt
+	@status=0; for bench in function step; do \
+	  signoff sim signoff/hybrid_ldo.toml $$bench --corner tt || status=1; done; exit $$status
 
 test: build pytest signoff
 

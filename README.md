@@ -82,7 +82,7 @@ Verilog, Yosys and the ihp-sg13g2 kit under `PDK_ROOT`, as the machine provides 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, builds the controller's views, and runs the whole regulator at the typical corner through the function and step benches, printing their figures |
+| `make` | netlists the leaf schematics, builds the controller's views, and runs the whole regulator at the typical corner through the function and step benches, printing their figures; it exits non-zero while a row of those benches is missed at tt (now the project's own row array_acts_tt, listed in `signoff/pending`) |
 | `make test` | builds everything, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests need and calls `make test`.
