@@ -7,12 +7,12 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists typical test signoff pytest blocks clean
+.PHONY: all build netlists layout typical test signoff pytest blocks clean
 
 # the whole regulator at the typical corner, with its figures
 all: typical
 
-build: netlists ctrl benches/common/frozen.spice
+build: netlists ctrl layout benches/common/frozen.spice
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,29 @@ build/xschem/%.spice: xschem/%.sch
 build/xschem/sub/%.spice: build/xschem/%.spice
 	@mkdir -p $(dir $@)
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# drawn core: Magic writes build/layout, then EXTBlock goes over the resistors
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_CELLS := ota_fc buf_sf pass_pmos
+
+layout: build/layout/ldo_core.gds build/layout/ldo_core.spice
+
+build/layout/ldo_core.gds: layout/ldo_core.tcl scripts/extblock.py
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -q '^Error\|^invalid\|^can.t' build/layout/magic.log || ! test -s $@; then \
+	  tail -20 build/layout/magic.log; exit 1; fi
+	$(KLAYOUT_PYTHON) scripts/extblock.py $@
+
+# the schematic that the layout is held to, without wire loads
+build/layout/ldo_core.spice: $(CORE_CELLS:%=build/xschem/sub/%.spice) spice/ldo_core.spice
+	@mkdir -p $(dir $@)
+	cat $^ > $@
+
+doc/ldo_core_layout.png: build/layout/ldo_core.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 build/blocks/.spiceinit:
 	@mkdir -p $(dir $@)

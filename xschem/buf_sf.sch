@@ -22,7 +22,3 @@ C {lab_pin.sym} 560 30 0 1 {name=l6 lab=OUT}
 C {lab_pin.sym} 560 -30 0 1 {name=l7 lab=VIN}
 C {lab_pin.sym} 560 0 0 1 {name=l8 lab=VIN}
 T {one pass finger, 1:20 with the pass device} 600 -50 0 0 0.2 0.2 {}
-C {capa.sym} 960 0 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 960 -30 0 1 {name=l9 lab=IN}
-C {lab_pin.sym} 960 30 0 1 {name=l10 lab=VSS}
-T {wire estimate} 1020 -50 0 0 0.2 0.2 {}

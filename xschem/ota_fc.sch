@@ -78,11 +78,3 @@ C {sg13g2_pr/cap_cmim.sym} 120 660 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e
 C {lab_pin.sym} 120 630 0 1 {name=l47 lab=nz}
 C {lab_pin.sym} 120 690 0 1 {name=l48 lab=VSS}
 T {zero well below the crossover} 180 610 0 0 0.2 0.2 {}
-C {capa.sym} 540 660 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 540 630 0 1 {name=l49 lab=OUT}
-C {lab_pin.sym} 540 690 0 1 {name=l50 lab=VSS}
-T {wire estimate} 600 610 0 0 0.2 0.2 {}
-C {capa.sym} 960 660 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 960 630 0 1 {name=l51 lab=x}
-C {lab_pin.sym} 960 690 0 1 {name=l52 lab=VIN}
-T {wire estimate} 1020 610 0 0 0.2 0.2 {}

@@ -13,7 +13,3 @@ C {lab_pin.sym} 140 30 0 1 {name=l2 lab=VOUT}
 C {lab_pin.sym} 140 -30 0 1 {name=l3 lab=VIN}
 C {lab_pin.sym} 140 0 0 1 {name=l4 lab=VIN}
 T {2.85 mA at VSG 0.85 V and VSD 0.2 V in mos_ss at -20 C} 180 -50 0 0 0.2 0.2 {}
-C {capa.sym} 540 0 0 0 {name=Cw1 m=1 value=10f}
-C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=G}
-C {lab_pin.sym} 540 30 0 1 {name=l6 lab=VIN}
-T {wire estimate} 600 -50 0 0 0.2 0.2 {}

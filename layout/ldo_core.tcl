@@ -1,0 +1,363 @@
+# ldo_core: ota_fc, buf_sf and pass_pmos drawn as one cell on the kit's generators
+# run from the project root; writes build/layout
+
+# devices: model, total width and length (um), fingers, gate, drain, source
+array set device {
+    tail   {pmos 32  2    8  VBP  tail VIN}
+    inp    {pmos 40  0.8  8  REF  f1   tail}
+    inn    {pmos 40  0.8  8  FB   f2   tail}
+    sinkp  {nmos 24  4    6  VBN  f1   VSS}
+    sinkn  {nmos 24  4    6  VBN  f2   VSS}
+    casp   {nmos 4   0.5  1  vcn  x    f1}
+    casn   {nmos 4   0.5  1  vcn  ota  f2}
+    mirx   {pmos 3   1    4  x    x    VIN}
+    miro   {pmos 3   1    4  x    ota  VIN}
+    vcnp   {pmos 4   2    1  VBP  vcn  VIN}
+    vcnn   {nmos 1   4    1  vcn  vcn  VSS}
+    bufn   {nmos 2   0.2  1  ota  gate VSS}
+    bufp   {pmos 5   0.13 1  gate gate VIN}
+    pass   {pmos 100 0.13 20 gate VOUT VIN}
+}
+
+# rows from the top down: guard ring net, then fingers from the left ("-" is a dummy on the ring net);
+# neighbouring rows on one ring net share a guard ring
+set rows {
+    pass   VIN   {- pass*20 -}
+    bufp   VIN   {bufp}
+    mirror VIN   {- mirx*2 miro*4 mirx*2 -}
+    vcnp   VIN   {vcnp}
+    tail   VIN   {tail*8}
+    pair1  tail  {- inp*2 inn*4 inp*2 -}
+    pair2  tail  {- inn*2 inp*4 inn*2 -}
+    bufn   VSS   {bufn}
+    casp   VSS   {casp}
+    casn   VSS   {casn}
+    vcnn   VSS   {vcnn}
+    sink1  VSS   {- sinkp*2 sinkn*2 sinkp*2 -}
+    sink2  VSS   {- sinkn*2 sinkp*2 sinkn*2 -}
+}
+
+# R-C branch: rppd in series segments, cap_cmim in n x n units; lower left corner
+array set passive {
+    rz  {rppd 0.5  110  4  ota nz  56 -95}
+    cz  {cmim 36.5 36.5 2  nz  VSS 38 -46}
+}
+
+# vertical metal3 trunks in the channel at the left, one a net
+set trunks {VIN VSS VOUT gate ota x vcn f1 f2 tail REF FB VBN VBP nz}
+set ports {VIN VSS REF FB VOUT VBN VBP}
+
+set pitch 0.8
+set rowx [expr {[llength $trunks] * $pitch + 1.5}]
+set gap 1.6
+
+file mkdir build/layout
+cd build/layout
+drc off
+random seed 1
+load ldo_core
+select top cell
+
+# drawing
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {layer x y {half 0.1}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc trunk_x {net} {
+    global trunks pitch
+    set index [lsearch -exact $trunks $net]
+    if {$index < 0} { error "no trunk for $net" }
+    expr {$index * $pitch + 0.5}
+}
+
+# a metal2 strap from the net's trunk to x, with via2 on the trunk
+proc strap {net y x} {
+    global reach
+    set tx [trunk_x $net]
+    rect metal2 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via via2 $tx $y
+    lappend reach($net) $y
+}
+
+# metal4 from x y across to the net's trunk
+proc link {net x y} {
+    global reach
+    set tx [trunk_x $net]
+    rect metal4 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    via via3 $tx $y
+    lappend reach($net) $y
+}
+
+# up from a metal2 pad to metal4
+proc rise {x y} {
+    via via2 $x $y
+    via metal3 $x $y 0.2
+    via via3 $x $y
+    via metal4 $x $y 0.2
+}
+
+proc place {name x y} {
+    select cell $name
+    set bounds [box values]
+    move e [expr {$x - [lindex $bounds 0]}]
+    move n [expr {$y - [lindex $bounds 1]}]
+    select clear
+}
+
+# a ring of tap 0.6 wide around x1 y1 x2 y2, contacted along its middle
+proc ring {type x1 y1 x2 y2} {
+    set contact [expr {$type eq "nsubdiff" ? "nsubdiffcont" : "psubdiffcont"}]
+    foreach {layer half} [list $type 0.3 $contact 0.15] {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+
+# one row of fingers in one generated device, from top down; returns its bottom, right side and kind
+proc row {name guard pattern top} {
+    global device rowx drawn
+
+    # fingers and their nets
+    set fingers {}
+    foreach word $pattern {
+        lassign [split $word *] part count
+        if {$count eq ""} { set count 1 }
+        for {set n 0} {$n < $count} {incr n} { lappend fingers $part }
+    }
+    set real [lsearch -inline -not -exact $fingers -]
+    lassign $device($real) type - length
+    set fingerw ""
+    foreach part [lsort -unique $fingers] {
+        if {$part eq "-"} continue
+        lassign $device($part) kind total size count
+        dict incr drawn $part [llength [lsearch -all -exact $fingers $part]]
+        set each [expr {double($total) / $count}]
+        if {$kind ne $type || $size != $length || ($fingerw ne "" && abs($each - $fingerw) > 1e-6)} {
+            error "row $name mixes devices of different kind or finger size"
+        }
+        set fingerw $each
+    }
+    set strips {}
+    set gates {}
+    set current ""
+    foreach part $fingers {
+        if {$part eq "-"} {
+            set gate $guard; set drain $guard; set source $guard
+        } else {
+            lassign [lrange $device($part) 4 6] gate drain source
+        }
+        if {$current eq ""} { set current $source; lappend strips $current }
+        if {$current eq $source} {
+            set current $drain
+        } elseif {$current eq $drain} {
+            set current $source
+        } else {
+            error "row $name: $part does not share a strip with its neighbour"
+        }
+        lappend strips $current
+        lappend gates $gate
+    }
+    set nf [llength $fingers]
+
+    # the device
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $fingerw l $length nf $nf guard 0 \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0 full_metal 1
+    set p [expr {$length + 0.38}]
+    set half [expr {$fingerw / 2.0}]
+    set pad 0.22
+    set padw [expr {max($length - 0.04, 0.26)}]
+
+    # nets on straps below the device, gate nets above it
+    set below [lsort -unique [concat $strips [list $guard]]]
+    set above {}
+    foreach gate $gates part $fingers {
+        if {$part ne "-" && [lsearch -exact $above $gate] < 0} { lappend above $gate }
+    }
+    if {[llength $above] > 2} { error "row $name has more than two gate nets" }
+    set height [expr {$half + $pad + 0.215 + 0.6 * ([llength $above] - 1)}]
+    set depth [expr {$half + 0.5 + 0.6 * [llength $below]}]
+    set left [expr {$rowx + 1.5}]
+    set cx [expr {$left + $nf * $p / 2.0}]
+    set cy [expr {$top - $height}]
+
+    # the generator's cell is symmetric across, and ends at the poly over the gate contacts
+    select cell $name
+    set bounds [box values]
+    set x0 [expr {$cx - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]
+    set y0 [expr {$cy + $half + $pad + 0.15 - ([lindex $bounds 3] - [lindex $bounds 1])}]
+    place $name $x0 $y0
+
+    # source and drain strips down to their straps
+    set ypad [expr {$cy + $half + $pad}]
+    set far {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        set x [expr {$left + $k * $p}]
+        set y [expr {$cy - $half - 0.5 - 0.6 * [lsearch -exact $below $net]}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$cy - $half + 0.2}]
+        via via1 $x $y
+        dict set far $net $x
+    }
+
+    # gates: the first net on the pads, the second one pitch higher
+    for {set j 0} {$j < $nf} {incr j} {
+        set x [expr {$left + ($j + 0.5) * $p}]
+        set part [lindex $fingers $j]
+        if {$part eq "-"} {
+            # a dummy's gate goes to the outer strip beside it
+            set edge [expr {$j == 0 ? $left : $left + $nf * $p}]
+            rect metal1 [expr {min($edge, $x) - 0.13}] [expr {$ypad - 0.105}] [expr {max($edge, $x) + 0.13}] [expr {$ypad + 0.105}]
+            rect metal1 [expr {$edge - 0.13}] [expr {$cy + $half - 0.2}] [expr {$edge + 0.13}] [expr {$ypad + 0.105}]
+            continue
+        }
+        set level [lsearch -exact $above [lindex $gates $j]]
+        set y [expr {$ypad + 0.6 * $level}]
+        rect metal1 [expr {$x - 0.145}] [expr {$ypad - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.215}]
+        via via1 $x $y
+        dict set far g$level $x
+    }
+    foreach net $above level {0 1} {
+        if {$net ne ""} { strap $net [expr {$ypad + 0.6 * $level}] [dict get $far g$level] }
+    }
+
+    # straps, and a via onto the guard ring where the strap crosses it
+    set ring [expr {$rowx + 0.3}]
+    foreach net $below {
+        set y [expr {$cy - $half - 0.5 - 0.6 * [lsearch -exact $below $net]}]
+        if {$net eq $guard} { via via1 $ring $y }
+        strap $net $y [expr {[dict exists $far $net] ? [dict get $far $net] : $ring}]
+    }
+    return [list [expr {$cy - $depth}] [expr {$left + $nf * $p + 0.3}] $type]
+}
+
+# rows, and a guard ring round each group of them
+set top 0
+set group ""
+foreach {name guard pattern} [concat $rows {end {} {}}] {
+    if {$guard ne $group} {
+        if {$group ne ""} {
+            set x1 [expr {$rowx + 0.3}]
+            set x2 [expr {$right + 0.9}]
+            set y1 [expr {$bottom - 0.9}]
+            if {$type eq "pmos"} {
+                ring nsubdiff $x1 $y1 $x2 $y2
+                rect nwell [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
+            } else {
+                ring psubdiff $x1 $y1 $x2 $y2
+            }
+            set top [expr {$y1 - 0.7 - $gap}]
+        }
+        if {$name eq "end"} break
+        set group $guard
+        set y2 [expr {$top - 0.3}]
+        set top [expr {$y2 - 1.2}]
+        set right 0
+    }
+    lassign [row $name $guard $pattern $top] bottom edge type
+    set right [expr {max($right, $edge)}]
+    set top [expr {$bottom - 0.8}]
+}
+
+foreach part [array names device] {
+    if {[dict get $drawn $part] != [lindex $device($part) 3]} {
+        error "$part has [dict get $drawn $part] fingers in the rows, not [lindex $device($part) 3]"
+    }
+}
+
+# zero resistor: segments side by side, joined at alternate ends, in a substrate ring
+lassign $passive(rz) - width length segments from to x y
+set each [expr {double($length) / $segments}]
+set spacing 2.0
+for {set n 0} {$n < $segments} {incr n} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd rz$n w $width l $each bar 0 guard 0
+    select cell rz$n
+    set bounds [box values]
+    set cx [expr {$x + 1.5 + $n * $spacing}]
+    set cy [expr {$y + 1.5 + $each / 2.0 + 1.0}]
+    place rz$n [expr {$cx - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}] [expr {$cy - ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]
+    foreach end {-1 1} {
+        set ey [expr {$cy + $end * ($each / 2.0 + 0.28)}]
+        via metal2 $cx $ey 0.2
+        dict set ends $n,$end [list $cx $ey]
+    }
+}
+for {set n 0} {$n < $segments - 1} {incr n} {
+    set end [expr {$n % 2 ? -1 : 1}]
+    lassign [dict get $ends $n,$end] ax ay
+    lassign [dict get $ends [expr {$n + 1}],$end] bx by
+    rect metal2 $ax [expr {$ay - 0.15}] $bx [expr {$ay + 0.15}]
+}
+set last [expr {$segments - 1}]
+lassign [dict get $ends 0,-1] ax ay
+lassign [dict get $ends $last,[expr {$segments % 2 ? 1 : -1}]] bx by
+rise $ax $ay
+link $from $ax $ay
+# with both ends at the bottom, the far one drops lower so that the two metal4 lines stay apart
+if {$by == $ay} {
+    rect metal2 [expr {$bx - 0.15}] [expr {$by - 1.0}] [expr {$bx + 0.15}] $by
+    set by [expr {$by - 1.0}]
+    via metal2 $bx $by 0.2
+}
+rise $bx $by
+link $to $bx $by
+ring psubdiff [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + 2.7 + $last * $spacing}] [expr {$y + 3.3 + $each}]
+
+# zero capacitor: bottom plate out on metal5 at the left, top plate up on TopMetal1
+lassign $passive(cz) - width length units top bottom x y
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim cz w [expr {double($width) / $units}] l [expr {double($length) / $units}] nx $units ny $units
+select cell cz
+set bounds [box values]
+place cz $x $y
+set cx [expr {$x + ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]
+set cy [expr {$y + ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]
+set plate [expr {double($width) / $units + 1.2}]
+set edge [expr {$cx - $units * ($plate + 0.6) / 2.0 + 0.3}]
+
+# the generator joins units within a column only
+set middle [expr {$cy - ($units - 1) * ($plate + 0.6) / 2.0}]
+for {set column 1} {$column < $units} {incr column} {
+    set gapx [expr {$edge - 0.3 + $column * ($plate + 0.6)}]
+    rect metal5 [expr {$gapx - 1.5}] [expr {$middle - 1.0}] [expr {$gapx + 1.5}] [expr {$middle + 1.0}]
+    rect metal6 [expr {$gapx - 2.5}] [expr {$middle - 0.82}] [expr {$gapx + 2.5}] [expr {$middle + 0.82}]
+}
+rect metal5 [expr {$edge - 2.5}] [expr {$cy - $plate / 2.0 - 1.0}] [expr {$edge + 0.5}] [expr {$cy - $plate / 2.0 + 1.0}]
+via via4 [expr {$edge - 2.0}] [expr {$cy - $plate / 2.0}]
+via metal4 [expr {$edge - 2.0}] [expr {$cy - $plate / 2.0}] 0.2
+link $bottom [expr {$edge - 2.0}] [expr {$cy - $plate / 2.0}]
+set tab [expr {$cx - $units * ($plate + 0.6) / 2.0 + 0.3 + $plate / 2.0}]
+set rim [expr {$cy + $units * ($plate + 0.6) / 2.0 - 0.3}]
+rect metal6 [expr {$tab - 0.82}] [expr {$rim - 1.0}] [expr {$tab + 0.82}] [expr {$rim + 4.0}]
+via via5 $tab [expr {$rim + 3.0}] 0.31
+via metal5 $tab [expr {$rim + 3.0}] 0.5
+via via4 $tab [expr {$rim + 3.0}]
+via metal4 $tab [expr {$rim + 3.0}] 0.2
+link $top $tab [expr {$rim + 3.0}]
+
+# trunks and port labels
+foreach net $trunks {
+    set tx [trunk_x $net]
+    set ys [lsort -real $reach($net)]
+    set high [expr {max([lindex $ys end], [lindex $ys 0] + 0.6)}]
+    rect metal3 [expr {$tx - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$tx + 0.15}] [expr {$high + 0.15}]
+    if {$net in $ports} {
+        box [expr {$tx - 0.15}] [lindex $ys 0] [expr {$tx + 0.15}] [expr {[lindex $ys 0] + 0.3}]
+        label $net c metal3
+        port make
+    }
+}
+
+select top cell
+save ldo_core
+writeall force
+gds write ldo_core.gds
+quit -noprompt
