@@ -33,7 +33,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_CELLS := ota_fc buf_sf pass_pmos
 
-layout: build/layout/ldo_core.gds build/layout/ldo_core.spice
+layout: build/layout/ldo_core.gds build/layout/ldo_core.spice build/xschem/sub/bias.spice
 
 build/layout/ldo_core.gds: layout/ldo_core.tcl scripts/extblock.py
 	@mkdir -p $(dir $@)

@@ -51,8 +51,10 @@ set pitch 0.8
 set rowx [expr {[llength $trunks] * $pitch + 1.5}]
 set gap 1.6
 
+# Magic would load an earlier ldo_core.mag here and draw over it
 file mkdir build/layout
 cd build/layout
+file delete {*}[glob -nocomplain *.mag]
 drc off
 random seed 1
 load ldo_core
