@@ -30,7 +30,8 @@ build/xschem/sub/%.spice: build/xschem/%.spice
 
 # drawn core: Magic writes build/layout, then EXTBlock goes over the resistors
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# the machine's Python with the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 CORE_CELLS := ota_fc buf_sf pass_pmos
 
 layout: build/layout/ldo_core.gds build/layout/ldo_core.spice build/xschem/sub/bias.spice

@@ -1,4 +1,4 @@
-"""Render a GDS to a small PNG with the kit's layer colours."""
+"""Render a GDS to a small PNG with the kit's layer colours; doc/ldo_core_layout.png is made by this script."""
 
 import argparse
 import os
@@ -9,7 +9,7 @@ import klayout.lay as lay
 parser = argparse.ArgumentParser()
 parser.add_argument("gds")
 parser.add_argument("png")
-parser.add_argument("--width", type=int, default=900)
+parser.add_argument("--width", type=int, default=760)
 args = parser.parse_args()
 
 view = lay.LayoutView()

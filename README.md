@@ -94,7 +94,9 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every 
 `signoff/pending`, which also lists every part of the specification that is not built yet.
 
 Other targets: `make blocks` runs every block bench of `benches/blocks` once at its own corner, with
-logs in `build/blocks`; `make ctrl` builds the controller's co-simulation and gate-level views.
+logs in `build/blocks`; `make ctrl` builds the controller's co-simulation and gate-level views;
+`make layout` draws the analog loop's core in Magic (`doc/ldo_core_layout.md`), and
+`signoff run signoff/ldo_core.toml` checks it.
 
 ## Layout of the repository
 
@@ -102,6 +104,7 @@ logs in `build/blocks`; `make ctrl` builds the controller's co-simulation and ga
 |---|---|
 | `xschem/` | leaf cells: bias, ota_fc, buf_sf, pass_pmos, ladder, cap_out, cmp_sa, clk_buf, array_unit |
 | `spice/` | ldo_core, pmos_array, ldo_analog and hybrid_ldo, and the controller's co-simulation view |
+| `layout/` | the Magic script that draws ldo_core |
 | `rtl/` | the controller ldo_ctrl |
 | `benches/` | sign-off benches; `benches/common/` holds their shared sources and fixtures |
 | `benches/blocks/` | block benches used while designing |

@@ -1,5 +1,6 @@
 # Design notes
 
-Each note records one design failure met while simulating the schematic netlists, with its cause, its
-fix and the bench that showed it. No note rests on an extracted layout or on the model, since neither
-exists yet.
+Each note records one design failure met while simulating the schematic netlists or drawing the
+core, with its cause, its fix and the bench or check that showed it. The notes on the drawn core
+(layout-*.md) rest on its extraction and the kit's KLayout deck. No note rests on the model, which
+does not exist yet.
