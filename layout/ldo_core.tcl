@@ -37,16 +37,19 @@ set rows {
     sink2  VSS   {- sinkn*2 sinkp*2 sinkn*2 -}
 }
 
-# R-C branch: rppd in series segments, cap_cmim in n x n units; lower left corner
+# R-C branch: model, total width and length, rppd segments in series or cap_cmim units a side,
+# the two nets (a capacitor's top plate first), and the edge of the rows that it is placed beside
 array set passive {
-    rz  {rppd 0.5  110  4  ota nz  56 -95}
-    cz  {cmim 36.5 36.5 2  nz  VSS 38 -46}
+    rz  {rppd 0.5  110  4  ota nz  bottom}
+    cz  {cmim 36.5 36.5 2  nz  VSS top}
 }
 
 # vertical metal3 trunks in the channel at the left, one a net
 set trunks {VIN VSS VOUT gate ota x vcn f1 f2 tail REF FB VBN VBP nz}
 set ports {VIN VSS REF FB VOUT VBN VBP}
 
+set lines {}
+set blocks {}
 set pitch 0.8
 set rowx [expr {[llength $trunks] * $pitch + 1.5}]
 set gap 1.6
@@ -88,7 +91,11 @@ proc strap {net y x} {
 
 # metal4 from x y across to the net's trunk
 proc link {net x y} {
-    global reach
+    global reach lines
+    foreach other $lines {
+        if {abs($other - $y) < 0.6} { error "metal4 lines at $y and $other are too close" }
+    }
+    lappend lines $y
     set tx [trunk_x $net]
     rect metal4 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
     via via3 $tx $y
@@ -101,6 +108,16 @@ proc rise {x y} {
     via metal3 $x $y 0.2
     via via3 $x $y
     via metal4 $x $y 0.2
+}
+
+# the first x right of every block that spans some of y1 to y2
+proc beside {y1 y2} {
+    global blocks
+    set x 0
+    foreach {bx1 by1 bx2 by2} $blocks {
+        if {$by1 < $y2 && $by2 > $y1} { set x [expr {max($x, $bx2 + 2.0)}] }
+    }
+    return $x
 }
 
 proc place {name x y} {
@@ -175,7 +192,6 @@ proc row {name guard pattern top} {
     set p [expr {$length + 0.38}]
     set half [expr {$fingerw / 2.0}]
     set pad 0.22
-    set padw [expr {max($length - 0.04, 0.26)}]
 
     # nets on straps below the device, gate nets above it
     set below [lsort -unique [concat $strips [list $guard]]]
@@ -255,7 +271,9 @@ foreach {name guard pattern} [concat $rows {end {} {}}] {
             } else {
                 ring psubdiff $x1 $y1 $x2 $y2
             }
+            lappend blocks [expr {$x1 - 0.7}] [expr {$y1 - 0.7}] [expr {$x2 + 0.7}] [expr {$y2 + 0.7}]
             set top [expr {$y1 - 0.7 - $gap}]
+            set floor [expr {$y1 - 0.3}]
         }
         if {$name eq "end"} break
         set group $guard
@@ -275,9 +293,13 @@ foreach part [array names device] {
 }
 
 # zero resistor: segments side by side, joined at alternate ends, in a substrate ring
-lassign $passive(rz) - width length segments from to x y
+lassign $passive(rz) - width length segments from to side
 set each [expr {double($length) / $segments}]
 set spacing 2.0
+set size [expr {$each + 3.6}]
+set y [expr {$side eq "top" ? -$size : $floor}]
+set x [beside $y [expr {$y + $size}]]
+lappend blocks $x $y [expr {$x + 3.0 + ($segments - 1) * $spacing}] [expr {$y + $size}]
 for {set n 0} {$n < $segments} {incr n} {
     box 0 0 0 0
     magic::gencell sg13g2::rppd rz$n w $width l $each bar 0 guard 0
@@ -314,14 +336,18 @@ link $to $bx $by
 ring psubdiff [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + 2.7 + $last * $spacing}] [expr {$y + 3.3 + $each}]
 
 # zero capacitor: bottom plate out on metal5 at the left, top plate up on TopMetal1
-lassign $passive(cz) - width length units top bottom x y
+lassign $passive(cz) - width length units top bottom side
 box 0 0 0 0
 magic::gencell sg13g2::cap_cmim cz w [expr {double($width) / $units}] l [expr {double($length) / $units}] nx $units ny $units
 select cell cz
 set bounds [box values]
+set wide [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+set tall [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+set y [expr {$side eq "top" ? -$tall - 4.5 : $floor}]
+set x [beside $y [expr {$y + $tall + 4.5}]]
 place cz $x $y
-set cx [expr {$x + ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]
-set cy [expr {$y + ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]
+set cx [expr {$x + $wide / 2.0}]
+set cy [expr {$y + $tall / 2.0}]
 set plate [expr {double($width) / $units + 1.2}]
 set edge [expr {$cx - $units * ($plate + 0.6) / 2.0 + 0.3}]
 
@@ -332,10 +358,10 @@ for {set column 1} {$column < $units} {incr column} {
     rect metal5 [expr {$gapx - 1.5}] [expr {$middle - 1.0}] [expr {$gapx + 1.5}] [expr {$middle + 1.0}]
     rect metal6 [expr {$gapx - 2.5}] [expr {$middle - 0.82}] [expr {$gapx + 2.5}] [expr {$middle + 0.82}]
 }
-rect metal5 [expr {$edge - 2.5}] [expr {$cy - $plate / 2.0 - 1.0}] [expr {$edge + 0.5}] [expr {$cy - $plate / 2.0 + 1.0}]
-via via4 [expr {$edge - 2.0}] [expr {$cy - $plate / 2.0}]
-via metal4 [expr {$edge - 2.0}] [expr {$cy - $plate / 2.0}] 0.2
-link $bottom [expr {$edge - 2.0}] [expr {$cy - $plate / 2.0}]
+rect metal5 [expr {$edge - 2.5}] [expr {$middle - 1.0}] [expr {$edge + 0.5}] [expr {$middle + 1.0}]
+via via4 [expr {$edge - 2.0}] $middle
+via metal4 [expr {$edge - 2.0}] $middle 0.2
+link $bottom [expr {$edge - 2.0}] $middle
 set tab [expr {$cx - $units * ($plate + 0.6) / 2.0 + 0.3 + $plate / 2.0}]
 set rim [expr {$cy + $units * ($plate + 0.6) / 2.0 - 0.3}]
 rect metal6 [expr {$tab - 0.82}] [expr {$rim - 1.0}] [expr {$tab + 0.82}] [expr {$rim + 4.0}]
