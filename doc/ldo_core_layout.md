@@ -58,10 +58,12 @@ Every port is labelled on its metal3 trunk in the top cell.
 ## Results
 
 From `signoff run signoff/ldo_core.toml`: DRC has no error in the kit's KLayout decks, LVS matches
-the schematic, and the cell covers 7826 um2 (77.2 um by 101.4 um). The bench
-`benches/ldo_core_offset.sp` closes the core through a 1:3 divider of the ladder's 46 kOhm at 1 mA.
-Over 20 fixed-seed mismatch samples at tt, fb minus REF on the extracted core lies between -0.89
-and +1.72 mV (sigma 0.75 mV), within the row's ±3.6 mV.
+the schematic (16 devices after parallel fingers are merged and shorted dummies dropped, 7 ports),
+and the cell covers 7820 um2 (77.1 um by 101.4 um). The bench `benches/ldo_core_offset.sp` closes
+the extracted core through a 1:3 divider with the ladder's 46 kOhm at 1 mA. Over 20 fixed-seed
+mismatch samples at tt, fb minus REF lies between -1.32 and +1.66 mV, within the row's ±3.6 mV.
+The planted fault `tests/faults/layout_dummy_gates_open.patch` leaves the dummy gates open, and
+LVS catches it.
 
 ## Kit workarounds
 
