@@ -8,9 +8,10 @@
 xbias VIN VSS vbn vbp bias
 
 * vref filters, one for the ota and one for both comparators to keep kickback off the ota
-* ota: 50 kohm of rppd (2 um x 380 um) and 8 pF of cmim, 400 kHz, 9 uVrms to 100 kHz
-xrota VREF ref_ota VSS rppd w=2e-6 l=380e-6 b=0 m=1
-xcota ref_ota VSS cap_cmim w=73e-6 l=73e-6 m=1
+* ota: 5 kohm of rppd and 20 pF of cmim, 530 kHz with the source's 10 kohm; the
+* resistor's own noise reaches VOUT three times over, so it is kept small
+xrota VREF ref_ota VSS rppd w=2e-6 l=38e-6 b=0 m=1
+xcota ref_ota VSS cap_cmim w=115e-6 l=115e-6 m=1
 * comparators: 100 kohm and 4 pF, noise does not matter here
 xrcmp0 VREF ref_mid VSS rppd w=2e-6 l=380e-6 b=0 m=1
 xrcmp1 ref_mid ref_cmp VSS rppd w=2e-6 l=380e-6 b=0 m=1

@@ -9,8 +9,8 @@ vout vout 0 dc 0.9 ac 1
 xladder vout 0 fb tlo thi ladder
 
 * input devices as in ota_fc and cmp_sa, sources at the tail voltage of each
-vtail tail 0 0.95
-xota_in ota_drain fb tail tail sg13_lv_pmos w=40u l=0.8u ng=8
+vtail tail 0 0.73
+xota_in ota_drain fb tail tail sg13_lv_pmos w=60u l=1.2u ng=8
 vdrain ota_drain 0 0.3
 xlow_in low_drain tlo tail tail sg13_lv_pmos w=8u l=0.5u ng=4
 xhigh_in high_drain thi tail tail sg13_lv_pmos w=8u l=0.5u ng=4
