@@ -26,8 +26,9 @@ xclock VIN VSS CLK CLK_INT clk_buf
 xlow VIN VSS ref_cmp tlo CLK_INT FLAG_LO_IN flag_lo_b cmp_sa
 xhigh VIN VSS thi ref_cmp CLK_INT FLAG_HI_IN flag_hi_b cmp_sa
 
-* pmos unit array
-xarray VIN VSS VOUT
+* pmos unit array, driven down to the replica's low level
+xarraybias VIN VSS vbp VOUT vlow array_bias
+xarray VIN VSS VOUT vlow
 + EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 EN16 EN17 EN18 EN19 EN20 EN21
 + EN22 EN23 EN24 EN25 EN26 EN27 EN28 EN29 EN30 EN31 EN32 EN33 EN34 EN35 EN36 EN37 EN38 EN39 EN40 EN41
 + EN42 EN43 EN44 EN45 EN46 EN47 EN48 EN49 EN50 EN51 EN52 EN53 EN54 EN55 EN56 EN57 EN58 EN59 EN60 EN61
@@ -38,4 +39,5 @@ cwclock CLK_INT VSS 20f
 cwlow FLAG_LO_IN VSS 5f
 cwhigh FLAG_HI_IN VSS 5f
 cwfb FB_IN VSS 5f
+cwvlow vlow VSS 30f
 .ends

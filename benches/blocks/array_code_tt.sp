@@ -1,5 +1,9 @@
 pmos array current against the number of enabled units, tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../../build/xschem/sub/bias.spice
+.include ../../build/xschem/sub/array_bias.spice
 .include ../../build/xschem/sub/array_unit.spice
 .include ../../spice/pmos_array.spice
 .param vdd=1.2 vout=0.9
@@ -7,6 +11,11 @@ pmos array current against the number of enabled units, tt
 
 vin vin 0 {vdd}
 vout out 0 {vout}
+
+* low level from the replica, which senses its own copy of the output
+vsense sense 0 {vout}
+xbias vin 0 vbn vbp bias
+xlevel vin 0 vbp sense vlow array_bias
 
 * enables, units 0 to 15 on
 ven0 en0 0 {vdd}
@@ -74,7 +83,7 @@ ven61 en61 0 0
 ven62 en62 0 0
 ven63 en63 0 0
 
-xa vin 0 out en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 en63 pmos_array
+xa vin 0 out vlow en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 en63 pmos_array
 
 .control
 op

@@ -100,7 +100,7 @@ logs in `build/blocks`; `make ctrl` builds the controller's co-simulation and ga
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: bias, ota_fc, buf_sf, pass_pmos, ladder, cap_out, cmp_sa, clk_buf, array_unit |
+| `xschem/` | leaf cells: bias, ota_fc, buf_sf, pass_pmos, ladder, cap_out, cmp_sa, clk_buf, array_unit, array_bias |
 | `spice/` | ldo_core, pmos_array, ldo_analog and hybrid_ldo, and the controller's co-simulation view |
 | `rtl/` | the controller ldo_ctrl |
 | `benches/` | sign-off benches; `benches/common/` holds their shared sources and fixtures |
