@@ -40,5 +40,5 @@ echo mark up_long $&up_long
 echo mark down_long $&down_long
 set wr_singlescale
 set wr_vecnames
-wrdata step.data v(vout) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
+wrdata step.data v(vout) v(flag_lo) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 .endc

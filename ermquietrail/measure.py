@@ -21,6 +21,11 @@ def overshoot_mv(wave, name, start, stop, reference):
     return (float(numpy.max(wave.between(start, stop)[name])) - reference) * 1e3
 
 
+def dip_below_mv(wave, name, start, stop, reference):
+    """How far the node falls below reference inside the window."""
+    return (reference - float(numpy.min(wave.between(start, stop)[name]))) * 1e3
+
+
 def peak_to_peak_mv(wave, name, start, stop):
     values = wave.between(start, stop)[name]
     return float(numpy.max(values) - numpy.min(values)) * 1e3
@@ -75,6 +80,11 @@ def codes(wave, bit_names, instants, supply):
     return total
 
 
+def flags_set(wave, name, instants, supply):
+    """At how many of the instants a flag pin is high."""
+    return int(logic_levels(wave.at(name, instants), supply).sum())
+
+
 def changes(sequence):
     """How often consecutive values differ."""
     sequence = numpy.asarray(sequence)
@@ -82,8 +92,45 @@ def changes(sequence):
 
 
 def units_on(wave, gate_names, instants, supply):
-    """How many array units have their gate pulled low at each instant."""
-    return sum(1 - logic_levels(wave.at(name, instants), supply) for name in gate_names)
+    """How many array units have their gate pulled low at each instant.
+
+    An on gate sits at the drivers' replica-biased low level, which reaches about 40% of the supply at
+    fast_hot, so a gate counts as on below 60% and as off above 90% of the supply.
+    """
+    total = 0
+    for name in gate_names:
+        values = numpy.asarray(wave.at(name, instants), dtype=float)
+        between = (values >= 0.6 * supply) & (values <= 0.9 * supply)
+        if between.any():
+            raise WaveformError(f"array gate {name} sits at {values[between][0]:.3f} V, neither on nor off")
+        total = total + (values < 0.6 * supply).astype(int)
+    return total
+
+
+def distinct(sequence):
+    """The sequence with repeats of consecutive values dropped."""
+    sequence = [int(value) for value in sequence]
+    return [value for index, value in enumerate(sequence) if index == 0 or value != sequence[index - 1]]
+
+
+def step_errors(low_codes, high_codes, first_step=4, largest_step=16, units=64):
+    """Departures from the controller's rules in the codes sampled while a flag is held.
+
+    While the low flag holds, the code rises by a step that starts at first_step and doubles up to
+    largest_step, clamped at units; while the high flag holds, each new code is half the last. Fewer than
+    two moves in either window count as errors too, since the rule was then not shown.
+    """
+    errors = 0
+    low = distinct(low_codes)
+    code, step, expected = low[0], first_step, []
+    while code < units:
+        code, step = min(code + step, units), min(2 * step, largest_step)
+        expected.append(code)
+    moves = low[1:]
+    errors += sum(got != want for got, want in zip(moves, expected)) + max(0, 2 - len(moves))
+    high = distinct(high_codes)
+    errors += sum(new != old // 2 for old, new in zip(high, high[1:])) + max(0, 2 - (len(high) - 1))
+    return errors
 
 
 def forced_code(code):

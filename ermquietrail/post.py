@@ -61,26 +61,43 @@ def function(run):
             "array_steps": [measure.changes(codes)]}
 
 
-def step(run):
+def step_events(run, phases):
+    """Droop and overshoot of each up step and the down step 100 ns after it, and the low flags
+    registered from each up step until its down step has settled."""
     before, window = run.mark("before"), run.mark("window")
-    droops, overshoots = [], []
-    for phase in range(4):
-        up = run.mark(f"up{phase}")
+    droops, overshoots, low_flags = [], [], 0
+    for phase in range(phases):
+        up, down = run.mark(f"up{phase}"), run.mark(f"down{phase}")
         reference = mean(run.wave, "v(vout)", up - before, up)
         droops.append(measure.droop_mv(run.wave, "v(vout)", up, up + window, reference))
-        down = run.mark(f"down{phase}")
         overshoots.append(measure.overshoot_mv(run.wave, "v(vout)", down, down + window, reference))
+        low_flags += measure.flags_set(run.wave, "v(flag_lo)", run.clock_instants(up, down + window), run.supply)
+    return droops, overshoots, low_flags
+
+
+def step(run):
+    droops, overshoots, low_flags = step_events(run, 4)
     # the long dwell at 2 mA: recovery after its up step, overshoot of its settled down step
+    before, window = run.mark("before"), run.mark("window")
     up, down, settle = run.mark("up_long"), run.mark("down_long"), run.mark("settle")
     reference = mean(run.wave, "v(vout)", up - before, up)
     droops.append(measure.droop_mv(run.wave, "v(vout)", up, up + window, reference))
     settled = mean(run.wave, "v(vout)", down - settle, down)
     overshoots.append(measure.overshoot_mv(run.wave, "v(vout)", down, down + window, settled))
+    low_flags += measure.flags_set(run.wave, "v(flag_lo)", run.clock_instants(up, down + window), run.supply)
     recovery = measure.recovery_ns(run.wave, "v(vout)", up, down, settled, 0.015)
     for phase, (droop, overshoot) in enumerate(zip(droops, overshoots)):
         print(f"event {phase}: droop {droop:.1f} mV, overshoot {overshoot:.1f} mV")
     return {"droop_mv": [measure.worst(droops, "max")], "overshoot_mv": [measure.worst(overshoots, "max")],
-            "recovery_ns": [recovery]}
+            "recovery_ns": [recovery], "low_flags": [low_flags]}
+
+
+def step_short(run):
+    droops, overshoots, low_flags = step_events(run, 2)
+    for phase, (droop, overshoot) in enumerate(zip(droops, overshoots)):
+        print(f"event {phase}: droop {droop:.1f} mV, overshoot {overshoot:.1f} mV")
+    return {"droop_mv": [measure.worst(droops, "max")], "overshoot_mv": [measure.worst(overshoots, "max")],
+            "low_flags": [low_flags]}
 
 
 def ripple(run):
@@ -88,8 +105,13 @@ def ripple(run):
     codes = measure.codes(run.wave, COUNT_PINS, run.clock_instants(start, stop), run.supply)
     # the controller's own steps after the forced code is released
     released = measure.codes(run.wave, COUNT_PINS, run.clock_instants(run.mark("release"), start), run.supply)
+    # the release itself: lowest VOUT against the settled value, and low flags registered meanwhile
+    release, settled = run.mark("release"), mean(run.wave, "v(vout)", start, stop)
+    low_flags = measure.flags_set(run.wave, "v(flag_lo)", run.clock_instants(release, start), run.supply)
     return {"ripple_mvpp": [measure.peak_to_peak_mv(run.wave, "v(vout)", start, stop)],
-            "code_max": [int(codes.max())], "array_steps": [measure.changes(released)]}
+            "code_max": [int(codes.max())], "array_steps": [measure.changes(released)],
+            "release_dip_mv": [measure.dip_below_mv(run.wave, "v(vout)", release, start, settled)],
+            "release_low_flags": [low_flags]}
 
 
 def startup(run):
@@ -134,11 +156,20 @@ def flags(run):
         decided = delay + period * numpy.floor((flip - delay - period / 2) / period)
         vout = float(run.wave.at("v(vout)", [decided])[0])
         found[name] = [(vout - threshold) * 1e3]
+    # the count pins while each registered flag holds
+    low_pins = measure.codes(run.wave, ["v(flag_lo)"], run.clock_instants(0, run.mark("t_end")), run.supply)
+    high_pins = measure.codes(run.wave, ["v(flag_hi)"], run.clock_instants(0, run.mark("t_end")), run.supply)
+    codes = measure.codes(run.wave, COUNT_PINS, run.clock_instants(0, run.mark("t_end")), run.supply)
+    low, high = codes[low_pins == 1], codes[high_pins == 1]
+    if not len(low) or not len(high):
+        raise WaveformError("a flag was never registered, so the step rules were not shown")
+    print(f"codes while the low flag holds: {measure.distinct(low)}; while the high flag holds: {measure.distinct(high)}")
+    found["step_errors"] = [measure.step_errors(low, high)]
     return found
 
 
 BENCHES = {"function": function, "step": step, "ripple": ripple, "startup": startup, "readback": readback,
-           "flags": flags}
+           "flags": flags, "step_short": step_short}
 
 
 def main(arguments):

@@ -4,7 +4,7 @@ module ldo_ctrl #(
     parameter int S0   = 4,
     parameter int SMAX = 16,
     parameter int D    = 8,
-    parameter int R    = 4,
+    parameter int R    = 11,
     parameter int W    = 1
 ) (
     input  logic        CLK,

@@ -92,6 +92,25 @@ def test_peak_to_peak():
     assert measure.peak_to_peak_mv(wave(time, vout=sine), "v(vout)", 0, 1e-6) == pytest.approx(2, rel=1e-3)
 
 
+def test_dip_below_reference_is_positive_for_a_dip():
+    time = numpy.linspace(0, 1e-6, 101)
+    vout = 0.9 - 0.012 * numpy.exp(-((time - 5e-7) / 1e-7) ** 2) + 0.004 * (time > 8e-7)
+    assert measure.dip_below_mv(wave(time, vout=vout), "v(vout)", 0, 1e-6, 0.9) == pytest.approx(12, rel=1e-3)
+    assert measure.dip_below_mv(wave(time, vout=vout), "v(vout)", 8.5e-7, 1e-6, 0.9) == pytest.approx(-4, rel=1e-3)
+
+
+def test_flags_set_counts_high_samples():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    flags = wave(time, f=[0.0, 1.2, 1.2, 0.0])
+    assert measure.flags_set(flags, "v(f)", [0.0, 1.0, 2.0, 3.0], 1.2) == 2
+    assert measure.flags_set(flags, "v(f)", [0.0, 3.0], 1.2) == 0
+
+
+def test_flags_set_refuses_a_flag_between_levels():
+    with pytest.raises(WaveformError):
+        measure.flags_set(wave(numpy.array([0.0, 1.0]), f=[0.6, 0.6]), "v(f)", [0.5], 1.2)
+
+
 def test_crossing_each_sense():
     time = numpy.linspace(0, 1, 101)
     triangle = wave(time, flag=1 - numpy.abs(2 * time - 1))
@@ -118,6 +137,17 @@ def test_units_on_counts_low_gates():
     assert measure.units_on(gates, ["v(g0)", "v(g1)", "v(g2)"], [0.0, 1.0], 1.2).tolist() == [2, 1]
 
 
+def test_units_on_takes_the_replica_low_level_as_on():
+    gates = wave(numpy.array([0.0, 1.0]), g0=[0.46, 1.31], g1=[1.32, 0.05])
+    assert measure.units_on(gates, ["v(g0)", "v(g1)"], [0.0, 1.0], 1.32).tolist() == [1, 1]
+
+
+def test_units_on_refuses_a_gate_between_levels():
+    gates = wave(numpy.array([0.0, 1.0]), g0=[0.0, 0.9])
+    with pytest.raises(measure.WaveformError):
+        measure.units_on(gates, ["v(g0)"], [0.0, 1.0], 1.2)
+
+
 def test_changes():
     assert measure.changes([0, 0, 4, 12, 12, 28, 27]) == 4
     assert measure.changes([3]) == 0
@@ -142,3 +172,17 @@ def test_forced_code_clamps():
 
 def test_sample_instants():
     assert measure.sample_instants(2e-9, 40e-9, 10e-9, 9e-9) == pytest.approx([11e-9, 21e-9, 31e-9])
+
+
+def test_step_errors_accepts_the_rules():
+    assert measure.step_errors([0, 0, 4, 4, 12, 12, 28, 28, 44], [40, 20, 20, 10, 5, 2, 1, 0]) == 0
+
+
+def test_step_errors_catches_a_wrong_step_and_a_wrong_shift():
+    assert measure.step_errors([0, 4, 8, 16], [40, 20, 10]) == 2
+    assert measure.step_errors([0, 4, 12, 28], [40, 10, 5]) == 1
+
+
+def test_step_errors_counts_a_window_without_moves():
+    assert measure.step_errors([0, 0, 0], [8, 4, 2]) == 2
+    assert measure.step_errors([0, 4, 12], [8, 8]) == 2

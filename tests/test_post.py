@@ -32,11 +32,34 @@ def test_flags_read_vout_at_the_deciding_clock_edge(tmp_path):
     # registered at the falling edge after the comparator's rising edge, 0.2 ns of logic delay
     flag_lo = step_edge(time, 407.2e-9, SUPPLY, 0.0)
     flag_hi = step_edge(time, 1007.2e-9, 0.0, SUPPLY)
-    run = write_run(tmp_path, "flags", {"time": time, "v(vout)": vout, "v(flag_lo)": flag_lo, "v(flag_hi)": flag_hi},
-                    {"low_ramp": 200e-9, "high_ramp": 800e-9})
+    run = write_run(tmp_path, "flags", {"time": time, "v(vout)": vout, "v(flag_lo)": flag_lo, "v(flag_hi)": flag_hi,
+                                        **code_columns(time, flag_codes(time, 2))},
+                    {"low_ramp": 200e-9, "high_ramp": 800e-9, "t_end": 1.2e-6})
     figures = post.flags(run)
     assert figures["low_trip_error_mv"][0] == pytest.approx(0.2, abs=0.02)
     assert figures["high_trip_error_mv"][0] == pytest.approx(0.2, abs=0.02)
+    assert figures["step_errors"] == [0]
+
+
+def test_flags_count_a_halving_by_the_wrong_shift(tmp_path):
+    time = numpy.linspace(0, 1.2e-6, 12001)
+    run = write_run(tmp_path, "flags", {"time": time, "v(vout)": 0.9 + 0 * time,
+                                        "v(flag_lo)": step_edge(time, 407.2e-9, SUPPLY, 0.0),
+                                        "v(flag_hi)": step_edge(time, 1007.2e-9, 0.0, SUPPLY),
+                                        **code_columns(time, flag_codes(time, 4))},
+                    {"low_ramp": 0, "high_ramp": 0, "t_end": 1.2e-6})
+    assert post.flags(run)["step_errors"] == [2]
+
+
+def flag_codes(time, divisor):
+    """Count pins under the rules: up by 4, 8, 16, 16 every other period while the low flag holds from
+    2 ns, then held, and divided by divisor every other period once the high flag is registered at 1007 ns."""
+    cycles = numpy.floor((time - 7.2e-9) / PERIOD).clip(0).astype(int)
+    low = numpy.array([0, 4, 4, 12, 12, 28, 28, 44, 44, 60, 60, 64, 64])
+    code = numpy.where(cycles < len(low), low[cycles.clip(0, len(low) - 1)], 64)
+    code = numpy.where(time > 407.2e-9, 40, code)
+    halvings = numpy.floor((time - 1007.2e-9) / (2 * PERIOD)).clip(0).astype(int)
+    return numpy.where(time > 1007.2e-9, 40 // divisor ** (halvings + 1), code).astype(int)
 
 
 def test_flags_fail_when_a_flag_never_moves(tmp_path):
@@ -79,11 +102,14 @@ def test_step_takes_the_worst_of_the_events(tmp_path):
     vout += 0.030 * numpy.exp(-((time - long_down - 20e-9) / 8e-9) ** 2)
     marks = {"before": 50e-9, "window": 90e-9, "settle": 200e-9, "up_long": long_up, "down_long": long_down}
     marks |= {f"up{k}": up for k, up in enumerate(ups)} | {f"down{k}": up + 100e-9 for k, up in enumerate(ups)}
-    run = write_run(tmp_path, "step", {"time": time, "v(vout)": vout}, marks)
+    # one low flag registered for three periods in the second event
+    flag_lo = numpy.where((time > 1017.2e-9) & (time < 1047.2e-9), SUPPLY, 0.0)
+    run = write_run(tmp_path, "step", {"time": time, "v(vout)": vout, "v(flag_lo)": flag_lo}, marks)
     figures = post.step(run)
     assert figures["droop_mv"][0] == pytest.approx(130, abs=0.5)
     assert figures["overshoot_mv"][0] == pytest.approx(70, abs=0.5)
     assert figures["recovery_ns"][0] == pytest.approx(100 * numpy.log(0.050 / 0.015), abs=3)
+    assert figures["low_flags"] == [3]
 
 
 def test_release_must_hold_and_step_down_by_one(tmp_path):
@@ -116,9 +142,13 @@ def test_ripple_window_and_release_steps(tmp_path):
     time = numpy.linspace(0, 4e-6, 40001)
     code = numpy.where(time < 200e-9, 28, numpy.where(time < 260e-9, 14, numpy.where(time < 400e-9, 7, 0))).astype(int)
     vout = 0.9 + 0.5e-3 * numpy.sin(2 * numpy.pi * 1e6 * time)
-    run = write_run(tmp_path, "ripple", {"time": time, "v(vout)": vout, **code_columns(time, code)},
+    vout -= 0.008 * numpy.exp(-((time - 1e-6) / 50e-9) ** 2)
+    run = write_run(tmp_path, "ripple", {"time": time, "v(vout)": vout, "v(flag_lo)": 0 * time,
+                                         **code_columns(time, code)},
                     {"release": 200e-9, "window_start": 2e-6, "window_stop": 4e-6})
     figures = post.ripple(run)
+    assert figures["release_dip_mv"][0] == pytest.approx(8.0, abs=0.05)
+    assert figures["release_low_flags"] == [0]
     assert figures["ripple_mvpp"][0] == pytest.approx(1.0, rel=1e-3)
     assert figures["code_max"] == [0]
     assert figures["array_steps"] == [2]

@@ -3,7 +3,7 @@
 module ldo_ctrl_tb;
 
   localparam int D = 8;
-  localparam int R = 4;
+  localparam int R = 11;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;

@@ -22,7 +22,7 @@ The controller sets the number of enabled units of the 64-unit PMOS array while 
 | S0 | 4 | first step of a low-flag sequence |
 | SMAX | 16 | largest step |
 | D | 8 | samples held after the flags clear |
-| R | 4 | samples per unit during release |
+| R | 11 | samples per unit during release, about the light-load recovery of the analog loop |
 | W | 1 | samples ignored after each step or halving |
 
 ## Operation
