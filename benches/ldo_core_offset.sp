@@ -8,9 +8,9 @@ vref ref 0 0.3
 xbias vin 0 vbn vbp bias
 xdut vin 0 ref fb vout vbn vbp ldo_core
 
-* 1:3 with the ladder's 46 kOhm Thevenin resistance at fb
-rtop vout fb 138k
-rbottom fb 0 69k
+* 1:3 with the ladder's 23 kOhm Thevenin resistance at fb
+rtop vout fb 69k
+rbottom fb 0 34.5k
 iload vout 0 {load}
 
 .control

@@ -3,49 +3,62 @@
 
 # devices: model, total width and length (um), fingers, gate, drain, source
 array set device {
-    tail   {pmos 32  2    8  VBP  tail VIN}
-    inp    {pmos 40  0.8  8  REF  f1   tail}
-    inn    {pmos 40  0.8  8  FB   f2   tail}
-    sinkp  {nmos 24  4    6  VBN  f1   VSS}
-    sinkn  {nmos 24  4    6  VBN  f2   VSS}
-    casp   {nmos 4   0.5  1  vcn  x    f1}
-    casn   {nmos 4   0.5  1  vcn  ota  f2}
-    mirx   {pmos 3   1    4  x    x    VIN}
-    miro   {pmos 3   1    4  x    ota  VIN}
-    vcnp   {pmos 4   2    1  VBP  vcn  VIN}
-    vcnn   {nmos 1   4    1  vcn  vcn  VSS}
-    bufn   {nmos 2   0.2  1  ota  gate VSS}
-    bufp   {pmos 5   0.13 1  gate gate VIN}
-    pass   {pmos 100 0.13 20 gate VOUT VIN}
+    tail       {pmos 48   2    8  VBP  tail VIN}
+    inp        {pmos 60   1.2  8  REF  f1   tail}
+    inn        {pmos 60   1.2  8  FB   f2   tail}
+    sinkp      {nmos 56   8    8  VBN  f1   VSS}
+    sinkn      {nmos 56   8    8  VBN  f2   VSS}
+    casp       {nmos 4    0.5  1  vcn  x    f1}
+    casn       {nmos 4    0.5  1  vcn  ota  f2}
+    mirx       {pmos 12   1.2  2  x    x    VIN}
+    miro       {pmos 12   1.2  2  x    ota  VIN}
+    vcnp       {pmos 4    2    1  VBP  vcn  VIN}
+    vcnn       {nmos 1    8    1  vcn  vcn  VSS}
+    drive      {nmos 2    0.2  1  ota  gate VSS}
+    replica    {nmos 2    0.2  1  d    d    VSS}
+    diode      {pmos 2.5  0.13 2  gate gate VIN}
+    sense      {pmos 1.25 0.13 1  gate s    VIN}
+    sensein    {nmos 1    0.5  1  s    s    VSS}
+    senseout   {nmos 1    0.5  1  s    t    VSS}
+    returnin   {pmos 1.25 0.13 1  t    t    VIN}
+    returnout  {pmos 2.5  0.13 2  t    gate VIN}
+    standing   {pmos 48   2    6  VBP  gate VIN}
+    clampbias  {pmos 4    2    1  VBP  c    VIN}
+    clampdiode {nmos 1    0.5  1  c    c    d}
+    clamp      {nmos 1    0.5  1  c    VIN  ota}
+    pass       {pmos 100  0.13 20 gate VOUT VIN}
 }
 
-# rows from the top down: guard ring net, then fingers from the left ("-" is a dummy on the ring net);
-# neighbouring rows on one ring net share a guard ring
+# rows from the top down: guard ring net, then fingers from the left ("-" is a dummy on the ring net,
+# "|" starts a new device in the same row); neighbouring rows on one ring net share a guard ring
 set rows {
-    pass   VIN   {- pass*20 -}
-    bufp   VIN   {bufp}
-    mirror VIN   {- mirx*2 miro*4 mirx*2 -}
-    vcnp   VIN   {vcnp}
-    tail   VIN   {tail*8}
-    pair1  tail  {- inp*2 inn*4 inp*2 -}
-    pair2  tail  {- inn*2 inp*4 inn*2 -}
-    bufn   VSS   {bufn}
-    casp   VSS   {casp}
-    casn   VSS   {casn}
-    vcnn   VSS   {vcnn}
-    sink1  VSS   {- sinkp*2 sinkn*2 sinkp*2 -}
-    sink2  VSS   {- sinkn*2 sinkp*2 sinkn*2 -}
+    pass     VIN   {- pass*20 -}
+    bufp     VIN   {sense diode returnout*2 diode returnin}
+    mirror   VIN   {mirx miro*2 mirx}
+    standing VIN   {standing*6}
+    bias     VIN   {clampbias vcnp}
+    tail     VIN   {tail*8}
+    pair1    tail  {- inp*2 inn*4 inp*2 -}
+    pair2    tail  {- inn*2 inp*4 inn*2 -}
+    bufn     VSS   {drive replica}
+    mirn     VSS   {sensein senseout | clampdiode | clamp}
+    cas      VSS   {casp | casn}
+    vcnn     VSS   {vcnn}
+    sink1    VSS   {- sinkp*2 sinkn*2 -}
+    sink2    VSS   {- sinkn*2 sinkp*2 -}
+    sink3    VSS   {- sinkn*2 sinkp*2 -}
+    sink4    VSS   {- sinkp*2 sinkn*2 -}
 }
 
 # R-C branch: model, total width and length, rppd segments in series or cap_cmim units a side,
 # the two nets (a capacitor's top plate first), and the edge of the rows that it is placed beside
 array set passive {
-    rz  {rppd 0.5  110  4  ota nz  bottom}
-    cz  {cmim 36.5 36.5 2  nz  VSS top}
+    rz  {rppd 0.5  60   4  ota nz  bottom}
+    cz  {cmim 44.7 44.7 2  nz  VSS top}
 }
 
 # vertical metal3 trunks in the channel at the left, one a net
-set trunks {VIN VSS VOUT gate ota x vcn f1 f2 tail REF FB VBN VBP nz}
+set trunks {VIN VSS VOUT gate ota x vcn f1 f2 tail REF FB VBN VBP nz s t c d}
 set ports {VIN VSS REF FB VOUT VBN VBP}
 
 set lines {}
@@ -139,17 +152,49 @@ proc ring {type x1 y1 x2 y2} {
     }
 }
 
-# one row of fingers in one generated device, from top down; returns its bottom, right side and kind
+# source and drain strips of one device from the left; the first finger is turned round
+# when its source would not chain to the next finger
+proc chain {name guard fingers} {
+    global device
+    foreach start {source drain} {
+        set strips {}
+        foreach part $fingers {
+            if {$part eq "-"} {
+                set drain $guard; set source $guard
+            } else {
+                lassign [lrange $device($part) 5 6] drain source
+            }
+            if {$strips eq ""} { lappend strips [set $start] }
+            set current [lindex $strips end]
+            if {$current eq $source} {
+                lappend strips $drain
+            } elseif {$current eq $drain} {
+                lappend strips $source
+            } else {
+                set strips {}
+                break
+            }
+        }
+        if {$strips ne ""} { return $strips }
+    }
+    error "row $name: a finger does not share a strip with its neighbour"
+}
+
+# one row of generated devices, from top down; returns its bottom, right side and kind
 proc row {name guard pattern top} {
     global device rowx drawn
 
-    # fingers and their nets
-    set fingers {}
+    # fingers of each device in the row
+    set segments {{}}
     foreach word $pattern {
+        if {$word eq "|"} { lappend segments {}; continue }
         lassign [split $word *] part count
         if {$count eq ""} { set count 1 }
-        for {set n 0} {$n < $count} {incr n} { lappend fingers $part }
+        set segment [lindex $segments end]
+        for {set n 0} {$n < $count} {incr n} { lappend segment $part }
+        lset segments end $segment
     }
+    set fingers [concat {*}$segments]
     set real [lsearch -inline -not -exact $fingers -]
     lassign $device($real) type - length
     set fingerw ""
@@ -163,37 +208,36 @@ proc row {name guard pattern top} {
         }
         set fingerw $each
     }
-    set strips {}
     set gates {}
-    set current ""
     foreach part $fingers {
-        if {$part eq "-"} {
-            set gate $guard; set drain $guard; set source $guard
-        } else {
-            lassign [lrange $device($part) 4 6] gate drain source
-        }
-        if {$current eq ""} { set current $source; lappend strips $current }
-        if {$current eq $source} {
-            set current $drain
-        } elseif {$current eq $drain} {
-            set current $source
-        } else {
-            error "row $name: $part does not share a strip with its neighbour"
-        }
-        lappend strips $current
-        lappend gates $gate
+        lappend gates [expr {$part eq "-" ? $guard : [lindex $device($part) 4]}]
     }
-    set nf [llength $fingers]
 
-    # the device
-    box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$type $name w $fingerw l $length nf $nf guard 0 \
-        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0 full_metal 1
+    # strip and finger positions; devices in a row are 1.2 um apart
     set p [expr {$length + 0.38}]
     set half [expr {$fingerw / 2.0}]
     set pad 0.22
+    set left [expr {$rowx + 1.5}]
+    set strips {}
+    set stripx {}
+    set fingerx {}
+    set edges {}
+    set x $left
+    foreach segment $segments {
+        lappend strips {*}[chain $name $guard $segment]
+        set nf [llength $segment]
+        set start $x
+        for {set j 0} {$j < $nf} {incr j} {
+            lappend stripx $x
+            lappend fingerx [expr {$x + $p / 2.0}]
+            lappend edges [expr {$j < $nf / 2.0 ? $start : $start + $nf * $p}]
+            set x [expr {$x + $p}]
+        }
+        lappend stripx $x
+        set x [expr {$x + 1.2}]
+    }
 
-    # nets on straps below the device, gate nets above it
+    # nets on straps below the row, gate nets above it
     set below [lsort -unique [concat $strips [list $guard]]]
     set above {}
     foreach gate $gates part $fingers {
@@ -202,23 +246,29 @@ proc row {name guard pattern top} {
     if {[llength $above] > 2} { error "row $name has more than two gate nets" }
     set height [expr {$half + $pad + 0.215 + 0.6 * ([llength $above] - 1)}]
     set depth [expr {$half + 0.5 + 0.6 * [llength $below]}]
-    set left [expr {$rowx + 1.5}]
-    set cx [expr {$left + $nf * $p / 2.0}]
     set cy [expr {$top - $height}]
 
-    # the generator's cell is symmetric across, and ends at the poly over the gate contacts
-    select cell $name
-    set bounds [box values]
-    set x0 [expr {$cx - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]
-    set y0 [expr {$cy + $half + $pad + 0.15 - ([lindex $bounds 3] - [lindex $bounds 1])}]
-    place $name $x0 $y0
+    # the devices; the generator's cell is symmetric across, and ends at the poly over the gate contacts
+    set first 0
+    foreach segment $segments index [lsearch -all $segments *] {
+        set nf [llength $segment]
+        set cell $name$index
+        box 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_$type $cell w $fingerw l $length nf $nf guard 0 \
+            topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 0 full_metal 1
+        select cell $cell
+        set bounds [box values]
+        set cx [expr {[lindex $stripx $first] + $nf * $p / 2.0}]
+        set x0 [expr {$cx - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]
+        set y0 [expr {$cy + $half + $pad + 0.15 - ([lindex $bounds 3] - [lindex $bounds 1])}]
+        place $cell $x0 $y0
+        incr first [expr {$nf + 1}]
+    }
 
     # source and drain strips down to their straps
     set ypad [expr {$cy + $half + $pad}]
     set far {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [lindex $strips $k]
-        set x [expr {$left + $k * $p}]
+    foreach net $strips x $stripx {
         set y [expr {$cy - $half - 0.5 - 0.6 * [lsearch -exact $below $net]}]
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$cy - $half + 0.2}]
         via via1 $x $y
@@ -226,17 +276,14 @@ proc row {name guard pattern top} {
     }
 
     # gates: the first net on the pads, the second one pitch higher
-    for {set j 0} {$j < $nf} {incr j} {
-        set x [expr {$left + ($j + 0.5) * $p}]
-        set part [lindex $fingers $j]
+    foreach part $fingers gate $gates x $fingerx edge $edges {
         if {$part eq "-"} {
             # a dummy's gate goes to the outer strip beside it
-            set edge [expr {$j == 0 ? $left : $left + $nf * $p}]
             rect metal1 [expr {min($edge, $x) - 0.13}] [expr {$ypad - 0.105}] [expr {max($edge, $x) + 0.13}] [expr {$ypad + 0.105}]
             rect metal1 [expr {$edge - 0.13}] [expr {$cy + $half - 0.2}] [expr {$edge + 0.13}] [expr {$ypad + 0.105}]
             continue
         }
-        set level [lsearch -exact $above [lindex $gates $j]]
+        set level [lsearch -exact $above $gate]
         set y [expr {$ypad + 0.6 * $level}]
         rect metal1 [expr {$x - 0.145}] [expr {$ypad - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.215}]
         via via1 $x $y
@@ -253,7 +300,7 @@ proc row {name guard pattern top} {
         if {$net eq $guard} { via via1 $ring $y }
         strap $net $y [expr {[dict exists $far $net] ? [dict get $far $net] : $ring}]
     }
-    return [list [expr {$cy - $depth}] [expr {$left + $nf * $p + 0.3}] $type]
+    return [list [expr {$cy - $depth}] [expr {[lindex $stripx end] + 0.3}] $type]
 }
 
 # rows, and a guard ring round each group of them

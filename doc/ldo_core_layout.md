@@ -10,37 +10,50 @@ the schematic netlist `build/layout/ldo_core.spice` that the layout is held to, 
 
 ## Floorplan
 
-Each row is one generated device with all of its fingers, source and drain strips on metal1 and gate
-contacts on top. Strips drop to metal2 straps below the row, gates rise to one or two straps above
-it, and every strap runs left to a metal3 trunk in the channel at the left edge, one trunk for each
-net. The zero resistor and capacitor connect to their trunks on metal4. Neighbouring rows on the
-same body net share one guard ring: an n-tap ring on VIN for the PMOS rows, an n-tap ring on the
-input pair's own well (tail), and a p-tap ring on VSS for the NMOS rows.
+Each row holds one generated device, or a few side by side, with all of their fingers, source and
+drain strips on metal1 and gate contacts on top. Strips drop to metal2 straps below the row, gates
+rise to one or two straps above it, and every strap runs left to a metal3 trunk in the channel at
+the left edge, one trunk for each net. The zero resistor and capacitor connect to their trunks on
+metal4. Neighbouring rows on the same body net share one guard ring: an n-tap ring on VIN for the
+PMOS rows, an n-tap ring on the input pair's own well (tail), and a p-tap ring on VSS for the NMOS
+rows.
 
 | Row | Fingers, left to right | Finger W/L (um) | Ring |
 |---|---|---|---|
 | pass | dummy, 20 of the pass device, dummy | 5 / 0.13 | VIN |
-| bufp | buffer PMOS | 5 / 0.13 | VIN |
-| mirror | dummy, M8 x2, M9 x4, M8 x2, dummy | 0.75 / 1 | VIN |
-| vcnp | M10 | 4 / 2 | VIN |
-| tail | M1 x8 | 4 / 2 | VIN |
-| pair1 | dummy, M2 x2, M3 x4, M2 x2, dummy | 5 / 0.8 | tail |
-| pair2 | dummy, M3 x2, M2 x4, M3 x2, dummy | 5 / 0.8 | tail |
-| bufn | buffer NMOS | 2 / 0.2 | VSS |
-| casp, casn | M6, M7 | 4 / 0.5 | VSS |
-| vcnn | M11 | 1 / 4 | VSS |
-| sink1 | dummy, M4 x2, M5 x2, M4 x2, dummy | 4 / 4 | VSS |
-| sink2 | dummy, M5 x2, M4 x2, M5 x2, dummy | 4 / 4 | VSS |
+| bufp | buf M3, buf M2, buf M7 x2, buf M2, buf M6 | 1.25 / 0.13 | VIN |
+| mirror | M8, M9 x2, M8 | 6 / 1.2 | VIN |
+| standing | buf M8 x6 | 8 / 2 | VIN |
+| bias | buf M9, M10 | 4 / 2 | VIN |
+| tail | M1 x8 | 6 / 2 | VIN |
+| pair1 | dummy, M2 x2, M3 x4, M2 x2, dummy | 7.5 / 1.2 | tail |
+| pair2 | dummy, M3 x2, M2 x4, M3 x2, dummy | 7.5 / 1.2 | tail |
+| bufn | buf M1, buf M12 | 2 / 0.2 | VSS |
+| mirn | buf M4, buf M5, then buf M10, then buf M11 | 1 / 0.5 | VSS |
+| cas | M6, then M7 | 4 / 0.5 | VSS |
+| vcnn | M11 | 1 / 8 | VSS |
+| sink1, sink4 | dummy, M4 x2, M5 x2, dummy | 7 / 8 | VSS |
+| sink2, sink3 | dummy, M5 x2, M4 x2, dummy | 7 / 8 | VSS |
 
-The input pair is a common-centroid array over two rows, each device in four pairs of fingers that
-share a drain. The folding sinks and the mirror pair are interdigitated in the same way. A dummy's
-gate, source and drain are all on its ring's net. The rppd of the R-C branch is four 27.5 um
-segments in series inside its own p-tap ring, and the cap_cmim is 2 x 2 units of 18.25 um.
+Devices are those of ota_fc unless marked buf (buf_sf). The input pair is a common-centroid array
+over two rows, each device in four pairs of fingers that share a drain. The folding sinks are a
+common-centroid array over four rows in the same way. A dummy's gate, source and drain are all on
+its ring's net. The mirror pair is interleaved without dummies, because with two fingers a device
+the interleaved order puts a drain at each end of the row.
+
+The buffer's M2 is the 1:40 copy of the pass device, so it is drawn in the row right below it with
+the same length and orientation. M2 and M7 are interleaved between M3 and M6, and every finger of
+that row is 1.25 um, so M2 and M7 are two parallel fingers each. M12, the replica of M1, shares M1's
+source strip. M4 and M5 share a source, and the clamp pair M10 and M11 follows in the same row as two
+more devices, because they have no strip in common. The rppd of the R-C branch is four 15 um
+segments in series inside its own p-tap ring, and the cap_cmim is 2 x 2 units of 22.35 um.
 
 Resizing is an edit of the device table at the top of the script (model, total width, length,
-fingers and nets) and, where the finger count changes, of the row patterns below it. A row holds
-one finger size, and the script stops when a row mixes sizes or when a device's fingers in the rows
-do not add up to its count.
+fingers and nets) and, where the finger count changes, of the row patterns below it. A "|" in a
+pattern starts a new generated device 1.2 um to the right. Within a device the first finger is
+turned round when only its drain can be shared with the next finger. A row holds one finger size,
+and the script stops when a row mixes sizes, when neighbouring fingers share no strip, or when a
+device's fingers in the rows do not add up to its count.
 
 ## Ports
 
@@ -57,13 +70,17 @@ Every port is labelled on its metal3 trunk in the top cell.
 
 ## Results
 
-From `signoff run signoff/ldo_core.toml`: DRC has no error in the kit's KLayout decks, LVS matches
-the schematic (16 devices after parallel fingers are merged and shorted dummies dropped, 7 ports),
-and the cell covers 7820 um2 (77.1 um by 101.4 um). The bench `benches/ldo_core_offset.sp` closes
-the extracted core through a 1:3 divider with the ladder's 46 kOhm at 1 mA. Over 20 fixed-seed
-mismatch samples at tt, fb minus REF lies between -1.32 and +1.66 mV, within the row's ±3.6 mV.
+From `signoff run signoff/ldo_core.toml --only drc,lvs`: DRC has no error in the kit's KLayout
+decks, LVS matches the schematic (26 devices after parallel fingers are merged and shorted dummies
+dropped, 7 ports), and the cell covers 13516 um2 (88.5 um by 152.7 um).
+
+The bench `benches/ldo_core_offset.sp` closes the extracted core through a 1:3 divider with the
+ladder's 23 kOhm at 1 mA. Over 20 fixed-seed mismatch samples at tt
+(`signoff sim signoff/ldo_core.toml core_offset --corner tt --samples 20`), fb minus REF lies
+between -0.91 and +1.13 mV (sigma 0.58 mV), within the row's ±3.6 mV.
+
 The planted fault `tests/faults/layout_dummy_gates_open.patch` leaves the dummy gates open, and
-LVS catches it.
+LVS catches it, because the 8 NMOS and 6 PMOS dummies no longer drop out.
 
 ## Kit workarounds
 
