@@ -12,8 +12,13 @@ iload vout 0 {load}
 * fresh operating point; a failed check voids the run all the same
 .control
 alter @vsupply[acmag]=1
-noise v(vout) vsupply dec 20 10 100k
+noise v(vout) vsupply dec 20 10 100k 1
 let noise_uvrms = onoise_total*1e6
 print noise_uvrms
+* each device's density for the shares by block
+setplot noise1
+set filetype=ascii
+write noise1.raw
+setplot noise2
 .include common/opcheck.spice
 .endc

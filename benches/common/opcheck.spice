@@ -5,8 +5,8 @@ tran 1n 300n
 meas tran vout_op avg v(vout) from=200n to=300n
 let last = length(v(vout)) - 1
 let vdd_now = v(supply)[last]
-* both ladder strings, 207 kohm and 403 kohm, in parallel
-let ladder_ohms = 137k
+* both ladder strings, 103 kohm and 403 kohm, in parallel
+let ladder_ohms = 82k
 let unit_current = abs(i(vprobe_out)[last])
 let pass_current = load_now + v(vout)[last]/ladder_ohms - code_now*unit_current
 let flag_lo_op = v(flag_lo_in)[last]
