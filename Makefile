@@ -72,6 +72,7 @@ benches/common/frozen.spice: scripts/frozen_code.py
 	python3 $<
 
 include mk/ctrl.mk
+include mk/crossings.mk
 
 # both benches run even when the first misses a row; the exit status tells whether every row was met
 typical: build

@@ -38,8 +38,9 @@ meas tran low avg v(vlow) from=0 to=5n
 meas tran level_supply avg i(vlevel) from=0 to=5n
 meas tran level_sense avg i(vsense) from=0 to=5n
 * edges between the low level and the supply, 10% to 90% of that swing
-let edge_low = low + 0.1*(1.2 - low)
-let edge_high = low + 0.9*(1.2 - low)
+let supply = v(vin)[0]
+let edge_low = low + 0.1*(supply - low)
+let edge_high = low + 0.9*(supply - low)
 meas tran gate_fall when v(xu.g)=$&edge_low fall=1
 meas tran gate_fall0 when v(xu.g)=$&edge_high fall=1
 meas tran gate_rise when v(xu.g)=$&edge_high rise=1

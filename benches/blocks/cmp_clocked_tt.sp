@@ -50,10 +50,11 @@ cqbb qbb 0 3f
 .control
 run
 
-* decision on the first edge
-meas tran t_rise trig v(clk) val=0.6 rise=1 targ v(qa) val=0.6 rise=1
-meas tran t_fall trig v(clk) val=0.6 rise=1 targ v(qb) val=0.6 fall=1
-meas tran t_buf trig v(pad) val=0.6 rise=1 targ v(clk) val=0.6 rise=1
+* decision on the first edge, edges taken at half the supply
+let half = v(vin)[0]/2
+meas tran t_rise trig v(clk) val=$&half rise=1 targ v(qa) val=$&half rise=1
+meas tran t_fall trig v(clk) val=$&half rise=1 targ v(qb) val=$&half fall=1
+meas tran t_buf trig v(pad) val=$&half rise=1 targ v(clk) val=$&half rise=1
 
 * supply current over ten settled cycles
 meas tran i_cmp avg i(vina) from=200n to=300n

@@ -1,0 +1,345 @@
+Crossings
+=========
+
+The three sign-off corners pair slow transistors with 1.1 V, -20 C and wcs passives, and fast
+transistors with 1.32 V, 85 C and bcs passives. The specification's ranges also allow the other
+pairings, so each block's shortest bench is run at four crossings as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - rppd, cap_cmim
+     - Temperature
+     - VIN
+   * - ``slow_cold_1v32``
+     - ss
+     - wcs
+     - -20 C
+     - 1.32 V
+   * - ``fast_hot_1v1``
+     - ff
+     - bcs
+     - 85 C
+     - 1.1 V
+   * - ``slow_passives_bcs``
+     - ss
+     - bcs
+     - -20 C
+     - 1.1 V
+   * - ``fast_passives_wcs``
+     - ff
+     - wcs
+     - 85 C
+     - 1.32 V
+
+``make crossings`` writes each deck from the block's tt deck with ``scripts/corner_deck.py``, which
+replaces the model sections, ``.temp`` and the supply parameter, and runs it once. Decks and logs are
+placed in ``build/crossings``. ``make crossings CROSSINGS="tt slow_cold fast_hot"`` runs the same
+benches at the sign-off corners, and those decks reproduce the committed corner decks' figures
+exactly. The benches are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+   * - bias, ota_fc, buf_sf, pass_pmos
+     - ``buf_sf_tt`` (the analog loop closed, with ladder, cap_out and the VREF filter)
+   * - ladder
+     - ``ladder_ac``
+   * - cmp_sa, clk_buf
+     - ``cmp_clocked_tt``
+   * - array_unit, array_bias
+     - ``array_unit_tt``
+
+Every figure below comes from one run of ``make crossings`` (the four crossings) and one of
+``make crossings CROSSINGS="tt slow_cold fast_hot"`` (the first three columns), each named by its
+bench and column. Figures outside their budget, or where a block stops working, are marked (miss).
+
+Buffer and analog loop
+----------------------
+
+The gate pole is the frequency at which ``|v(gate)/v(ota)|``, taken inside the loop opened at fb,
+falls 3 dB below its 1 kHz value. PSRR is taken at 1.1 V in every column, so it does not change with
+the supply of the crossing. The gate reach holds VOUT with a source and drives the OTA input 50 mV
+past the reference. The floor is taken at VSD = 0.2 V, the top with VOUT at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - ``buf_sf`` figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_cold_1v32
+     - fast_hot_1v1
+     - slow_passives_bcs
+     - fast_passives_wcs
+   * - VOUT at 0.2 / 2 mA (V)
+     - 0.901 / 0.899
+     - 0.898 / 0.894
+     - 0.905 / 0.902
+     - 0.901 / 0.899
+     - 0.901 / 0.897
+     - 0.897 / 0.893
+     - 0.905 / 0.902
+   * - Gate at 2 mA (V)
+     - 0.520
+     - 0.314
+     - 0.753
+     - 0.566
+     - 0.499
+     - 0.314
+     - 0.753
+   * - Gate below VIN at 0.2 mA (mV)
+     - 471
+     - 579
+     - 351
+     - 564
+     - 365
+     - 579
+     - 351
+   * - Gate floor, pass current at VSD = 0.2 V (V, mA)
+     - 0.265, 5.11
+     - 0.187, 3.69
+     - 0.397, 6.46
+     - 0.256, 5.74
+     - 0.314, 4.52
+     - 0.195, 3.58
+     - 0.384, 6.64
+   * - Gate top below VIN, pass current (mV, uA)
+     - 1.7, 0.002
+     - 0.4, 0.000
+     - 8.6, 0.197
+     - 0.7, 0.000
+     - 6.3, 0.154
+     - 0.3, 0.000
+     - 6.5, 0.188
+   * - Crossover at 0.2 / 1 / 2 mA (MHz)
+     - 21.3 / 32.4 / 37.4
+     - 15.8 / 23.8 / 23.7
+     - 24.1 / 39.0 / 45.7
+     - 19.8 / 31.0 / 37.6
+     - 21.4 / 31.2 / 31.8
+     - 20.8 / 29.2 / 27.6
+     - 19.3 / 32.1 / 38.4
+   * - Phase margin at 0.2 / 1 / 2 mA (deg)
+     - 68.9 / 61.9 / 59.5
+     - 71.9 / 68.6 / 73.6
+     - 68.1 / 56.8 / 52.8
+     - 69.4 / 61.8 / 57.3
+     - 69.5 / 64.7 / 68.7
+     - 70.2 / 68.0 / 74.1
+     - 69.9 / 59.1 / 54.2
+   * - Gate pole at 0.2 / 1 / 2 mA (MHz)
+     - 356 / 799 / 1125
+     - 405 / 867 / 1245
+     - 298 / 751 / 1091
+     - 392 / 846 / 1177
+     - 316 / 776 / 1139
+     - 411 / 870 / 1255
+     - 304 / 751 / 1091
+   * - Gate pole over crossover at 0.2 / 1 / 2 mA
+     - 16.7 / 24.7 / 30.1
+     - 25.6 / 36.4 / 52.4
+     - 12.4 / 19.2 / 23.9
+     - 19.8 / 27.3 / 31.3
+     - 14.8 / 24.9 / 35.8
+     - 19.8 / 29.8 / 45.4
+     - 15.8 / 23.4 / 28.4
+   * - PSRR at 10 kHz, 1 mA, 1.1 V (dB)
+     - 33.9
+     - 31.1
+     - 33.3
+     - 31.1
+     - 33.3
+     - 30.8
+     - 35.3
+
+The buffer meets its range and its gate pole budget (above 4 times the crossover) in every column.
+The gate pole is at least 12 times the crossover, and the loop's crossover at 0.2 mA stays above
+13 MHz. PSRR holds the 30 dB limit everywhere but falls short of the 40 dB aim in every column, and
+the smallest margin (30.8 dB) is at ``slow_passives_bcs``.
+
+Ladder
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - ``ladder_ac`` figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_cold_1v32
+     - fast_hot_1v1
+     - slow_passives_bcs
+     - fast_passives_wcs
+   * - fb/VOUT at 160 MHz against 10 Hz (dB)
+     - -0.13
+     - 0.12
+     - -0.34
+     - 0.12
+     - -0.34
+     - -0.04
+     - -0.14
+   * - Phase at 160 MHz (deg)
+     - 0.50
+     - 0.47
+     - 0.53
+     - 0.47
+     - 0.53
+     - 0.55
+     - 0.46
+   * - Most negative phase to 160 MHz (deg)
+     - -0.65
+     - 0.00
+     - -1.33
+     - 0.00
+     - -1.33
+     - -0.33
+     - -0.67
+
+The bench has no supply, so the two supply crossings repeat slow_cold and fast_hot. fb/VOUT stays
+within 1 dB and 5 degrees to 160 MHz in every column.
+
+Comparator and clock buffer
+---------------------------
+
+The decision is taken at 1 mV overdrive on the first clock edge, and the latch outputs at 299 ns show
+whether the decision still holds after thirty cycles of kickback (comparator A must read high,
+B low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - ``cmp_clocked`` figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_cold_1v32
+     - fast_hot_1v1
+     - slow_passives_bcs
+     - fast_passives_wcs
+   * - Decision, rise / fall (ps)
+     - 613 / 691
+     - 1128 / 1253 (miss)
+     - 409 / 461
+     - 602 / 677
+     - 577 / 652
+     - 1129 / 1253 (miss)
+     - 409 / 462
+   * - Clock buffer delay (ps)
+     - 88
+     - 121
+     - 68
+     - 87
+     - 86
+     - 121
+     - 68
+   * - Current per comparator (uA)
+     - 10.5 (miss)
+     - 7.8
+     - 14.5
+     - 11.1
+     - 10.5
+     - 7.8
+     - 13.9
+   * - Kickback on tap / reference (mV)
+     - 23.3 / 24.2
+     - 14.9 / 15.2
+     - 35.6 / 37.2
+     - 23.2 / 24.0
+     - 25.0 / 26.0
+     - 18.1 / 18.7
+     - 29.1 / 30.2
+   * - A / B at 299 ns
+     - high / low
+     - high / low
+     - low / low (miss)
+     - high / low
+     - high / low
+     - high / low
+     - high / low
+
+The decision misses its 1 ns budget at slow_cold, and ``slow_passives_bcs`` is no better. Raising the
+supply to 1.32 V (``slow_cold_1v32``) brings it to 0.6 ns. The current budget of 10 uA applies at tt,
+where the comparator draws 10.5 uA. At fast_hot comparator A reads low at the end of the run,
+so its decision at 1 mV overdrive does not hold there. Both fast crossings read correctly, with less
+kickback than fast_hot. The kickback on the tap is 15 to 36 mV in every column, far above the
+1 mV overdrive.
+
+PMOS array unit
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - ``array_unit`` figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_cold_1v32
+     - fast_hot_1v1
+     - slow_passives_bcs
+     - fast_passives_wcs
+   * - Unit on-current at VSD = 0.2 V (uA)
+     - 39.9
+     - 36.3
+     - 44.1
+     - 41.6
+     - 40.0
+     - 40.9
+     - 33.9
+   * - Driver low level (V)
+     - 0.255
+     - 0.058
+     - 0.455
+     - 0.353
+     - 0.112
+     - 0.000 (miss)
+     - 0.532
+   * - Replica current (uA)
+     - 11.1
+     - 9.2
+     - 12.9
+     - 10.2
+     - 11.9
+     - 9.7
+     - 9.8
+   * - Leakage of 64 units (nA)
+     - 0.57
+     - 0.003
+     - 45.9
+     - 0.004
+     - 42.7
+     - 0.003
+     - 45.9
+   * - Gate fall / rise (ps)
+     - 318 / 392
+     - 276 / 447
+     - 384 / 376
+     - 333 / 307
+     - 322 / 493
+     - 254 / 462
+     - 433 / 369
+   * - Drain current on / off (ps)
+     - 303 / 138
+     - 239 / 174
+     - 395 / 136
+     - 298 / 94
+     - 308 / 217
+     - 218 / 191
+     - 448 / 128
+
+The unit stays between 34 and 44 uA in every column, so the spread is 1.3 to 1 rather than the
+2.5 to 1 of full gate drive. At ``slow_passives_bcs`` the replica pulls the driver's low level to
+ground, which is the end of its range, so the unit runs at full gate drive there and the replica no
+longer sets its current. slow_cold is already within 60 mV of that limit. ``fast_passives_wcs`` gives
+the lowest unit current (33.9 uA) and the slowest turn-on (448 ps).

@@ -94,7 +94,8 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every 
 `signoff/pending`, which also lists every part of the specification that is not built yet.
 
 Other targets: `make blocks` runs every block bench of `benches/blocks` once at its own corner, with
-logs in `build/blocks`; `make ctrl` builds the controller's co-simulation and gate-level views;
+logs in `build/blocks`; `make crossings` runs each block's shortest bench at the corner crossings
+that the sign-off corners leave out (`doc/crossings.rst`); `make ctrl` builds the controller's co-simulation and gate-level views;
 `make layout` draws the analog loop's core in Magic (`doc/ldo_core_layout.md`), and
 `signoff run signoff/ldo_core.toml` checks it.
 
