@@ -118,7 +118,9 @@ run that ``.ci/run`` made in a fresh clone.
      - serious
      - Once ldo_core is drawn, its extracted netlist replaces the schematic in hybrid_ldo through the
        configuration's layout key, so that ``step`` and ``psrr`` simulate it at every corner.
-     - Pending: the drawn core is not built yet (``ldo_core_layout`` in ``signoff/pending``).
+     - ldo_core is drawn (``layout/ldo_core.tcl``) and listed with its layout in
+       ``signoff/hybrid_ldo.toml``, so every bench of the regulator simulates its extraction; the
+       step bench at tt printed its rows as extracted.
    * - 15
      - The OTA's bandwidth window and the floor of the mid-band change contradict each other, because
        the pass device's gm grows with load.
@@ -128,3 +130,81 @@ run that ``.ci/run`` made in a fresh clone.
      - ``stability`` bench at tt: crossover at 10.3, 27.3 and 36.6 MHz at 0.2, 1 and 2 mA, phase
        margin 71.9, 61.8 and 55.7 degrees. The 13 MHz floor is not met at 0.2 mA. It stays an aim
        rather than a limit, because the binding rows it serves (droop, phase margin) are met at tt.
+
+Second round
+------------
+
+After the first whole regulator was simulated at every corner, the plan was revised and reviewed again
+by a reviewer who had no part in the revision and who was given the specification, the revised plan and
+the measured figures. Rows 16 to 23 are that round's cases, in the order of the plan's own table. Figures
+named "design deck" come from a deck of the analog loop alone that is not kept in the repository; the
+others name their bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The noise row is missed: 95.4 uVrms at fast_hot and 85.0 at tt, led by the OTA's flicker noise,
+       with the fb divider and the VREF filter adding about 40 uVrms between them.
+     - serious
+     - Input pair 60u/1.2u, longer sinks, a wider mirror, the fb divider at 23 kOhm and the VREF filter at
+       5 kOhm with 20 pF (``doc/notes/noise-shares-and-fixes.md``).
+     - ``noise`` bench, which now prints each block's share: 58.4 uVrms at tt with the extracted core.
+   * - 17
+     - The buffer is a common-source stage with a diode load, not a shunt-feedback buffer.
+     - serious
+     - A shunt loop (M3 to M7) senses the pass gate and returns current to it; the input device carries
+       the returned current too, plus a standing current, so its gm rises with the loop
+       (``doc/notes/buffer-shunt-loop.md``).
+     - ``benches/blocks/buf_sf_*``: gate pole 12 to 52 times the crossover at 0.2, 1 and 2 mA at every
+       corner, gate reaching 0.187 V at slow_cold and within 8.6 mV of VIN at fast_hot.
+   * - 18
+     - Comparator offset reaches VOUT multiplied by the tap ratio, 8.7 mV sigma at VOUT, and in a
+       mismatch sample the low flag fired after the droop's minimum and the loops fought.
+     - serious
+     - Threshold sigma at VOUT of about 3 mV is the aim for the comparator, and a specified step must
+       stay inside the band (row 20).
+     - ``step_short`` bench, five fixed-seed samples at tt, rows ``step_short_low_flags`` and
+       ``step_low_flags``.
+   * - 19
+     - A shunt loop on the inverting buffer cuts the loop gain by the factor that it lowers the output
+       resistance.
+     - serious
+     - The input device carries the shunt loop's current as well, and the mid-band gain was re-set with
+       the OTA's R-C branch.
+     - ``buf_sf`` and ``stability`` benches: crossover at 0.2 mA 21.3 MHz at tt against 10.3 before,
+       PSRR 33.9 dB at tt and 31.1 dB at slow_cold (33.2 dB worst before).
+   * - 20
+     - The array arrives after the droop's minimum and the controller cannot tell a falling VOUT from a
+       recovering one, so a specified step must stay inside the band, which needs about 40 mV of droop.
+     - serious
+     - Light-load loop transconductance raised (crossover at 0.2 mA doubled); any low flag in a
+       specified event counts as a failure.
+     - ``step`` bench at tt with the extracted core: 58.7 mV, no low flag. The 40 mV aim is not reached
+       (``doc/notes/band-edge-droop.md``).
+   * - 21
+     - Release starts near 0.1 mA of pass current, where the crossover is about 10 MHz, and released codes
+       dipped VOUT 24 and 45 mV at slow_cold.
+     - serious
+     - A clamp holds the OTA output near the level at which the buffer's input device stops, and the
+       release is paced at one unit every 11 clock periods.
+     - ``ripple`` bench at tt: release dip 24.0 mV, 24.5 to 44.0 mV over five mismatch samples, no low
+       flag (rows ``release_low_flags`` and ``release_low_flags_mismatch``). The 10 mV aim is not met.
+   * - 22
+     - No single overload level works at every corner, and a sustained overload makes the array cycle.
+     - serious
+     - Overload is beyond the specification and needs a release floor; it is not built.
+     - None; listed for the overload mode.
+   * - 23
+     - Raising the driver's low level widens the unit current spread instead of narrowing it.
+     - serious
+     - The drivers' low level comes from a replica unit fed from a reference current set by VIN minus
+       VBP across an rppd resistor (``array_bias``).
+     - ``benches/blocks/array_unit_*``: 36.3, 39.9 and 44.1 uA at slow_cold, tt and fast_hot against
+       41.0, 67.3 and 106.0 uA before.
