@@ -1,5 +1,6 @@
-comparator decision delay, supply current and kickback at 1 mV overdrive, fast_hot
+comparator decision delay, supply current, input capacitance and kickback at 1 mV overdrive, fast_hot
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
 .include ../../build/xschem/sub/cmp_sa.spice
 .include ../../build/xschem/sub/clk_buf.spice
@@ -39,6 +40,12 @@ xa vina 0 inpa ref clk qa qba cmp_sa
 xb vinb 0 inpb ref clk qb qbb cmp_sa
 .ic v(qa)=0 v(qba)={vdd} v(qb)={vdd} v(qbb)=0
 
+* input capacitance, one input driven alone with the clock held low
+vinc vinc 0 {vdd}
+vcinp cinp 0 dc {vref} ac 1
+vcinn cinn 0 {vref}
+xc vinc 0 cinp cinn 0 qc qbc cmp_sa
+
 * controller load on the outputs
 cqa qa 0 3f
 cqba qba 0 3f
@@ -77,11 +84,22 @@ let kick_ref_mv = (ref_max - ref_min) * 1e3
 echo "t_rise_ps = $&t_rise_ps"
 echo "t_fall_ps = $&t_fall_ps"
 echo "t_buf_ps = $&t_buf_ps"
+let t_decide_ps = t_fall_ps
+if t_rise_ps > t_fall_ps
+  let t_decide_ps = t_rise_ps
+end
+echo "t_decide_ps = $&t_decide_ps"
 echo "i_cmp_ua = $&i_cmp_ua"
 echo "i_buf_ua = $&i_buf_ua"
 echo "kick_tap_mv = $&kick_tap_mv"
 echo "kick_ref_mv = $&kick_ref_mv"
 echo "qa_end = $&qa_end"
 echo "qb_end = $&qb_end"
+
+* small-signal input capacitance at 1 MHz
+ac lin 1 1meg 1meg
+let c_in_ff = -imag(i(vcinp)) / (2 * pi * 1e6) * 1e15
+
+echo "c_in_ff = $&c_in_ff"
 .endc
 .end

@@ -1,5 +1,6 @@
 comparator offset spread, fixed-seed mismatch, tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../../build/xschem/sub/cmp_sa.spice
 .include ../../build/xschem/sub/clk_buf.spice
@@ -14,7 +15,7 @@ xbuf vin 0 clkpad clk clk_buf
 
 * inn ramps 0.1 mV a cycle through the same 44 kohm and 1 pF as inp
 vp ps 0 {vref}
-vn ns 0 pwl(0 {vref-6m} 20n {vref-6m} 1220n {vref+6m})
+vn ns 0 pwl(0 {vref-5m} 20n {vref-5m} 1020n {vref+5m})
 
 * comparators
 rp0 ps inp0 44k
@@ -101,8 +102,64 @@ xcn11 inn11 0 cap_cmim w=25.8u l=25.8u
 x11 vin 0 inp11 inn11 clk q11 qb11 cmp_sa
 cq11 q11 0 3f
 cqb11 qb11 0 3f
+rp12 ps inp12 44k
+xcp12 inp12 0 cap_cmim w=25.8u l=25.8u
+rn12 ns inn12 44k
+xcn12 inn12 0 cap_cmim w=25.8u l=25.8u
+x12 vin 0 inp12 inn12 clk q12 qb12 cmp_sa
+cq12 q12 0 3f
+cqb12 qb12 0 3f
+rp13 ps inp13 44k
+xcp13 inp13 0 cap_cmim w=25.8u l=25.8u
+rn13 ns inn13 44k
+xcn13 inn13 0 cap_cmim w=25.8u l=25.8u
+x13 vin 0 inp13 inn13 clk q13 qb13 cmp_sa
+cq13 q13 0 3f
+cqb13 qb13 0 3f
+rp14 ps inp14 44k
+xcp14 inp14 0 cap_cmim w=25.8u l=25.8u
+rn14 ns inn14 44k
+xcn14 inn14 0 cap_cmim w=25.8u l=25.8u
+x14 vin 0 inp14 inn14 clk q14 qb14 cmp_sa
+cq14 q14 0 3f
+cqb14 qb14 0 3f
+rp15 ps inp15 44k
+xcp15 inp15 0 cap_cmim w=25.8u l=25.8u
+rn15 ns inn15 44k
+xcn15 inn15 0 cap_cmim w=25.8u l=25.8u
+x15 vin 0 inp15 inn15 clk q15 qb15 cmp_sa
+cq15 q15 0 3f
+cqb15 qb15 0 3f
+rp16 ps inp16 44k
+xcp16 inp16 0 cap_cmim w=25.8u l=25.8u
+rn16 ns inn16 44k
+xcn16 inn16 0 cap_cmim w=25.8u l=25.8u
+x16 vin 0 inp16 inn16 clk q16 qb16 cmp_sa
+cq16 q16 0 3f
+cqb16 qb16 0 3f
+rp17 ps inp17 44k
+xcp17 inp17 0 cap_cmim w=25.8u l=25.8u
+rn17 ns inn17 44k
+xcn17 inn17 0 cap_cmim w=25.8u l=25.8u
+x17 vin 0 inp17 inn17 clk q17 qb17 cmp_sa
+cq17 q17 0 3f
+cqb17 qb17 0 3f
+rp18 ps inp18 44k
+xcp18 inp18 0 cap_cmim w=25.8u l=25.8u
+rn18 ns inn18 44k
+xcn18 inn18 0 cap_cmim w=25.8u l=25.8u
+x18 vin 0 inp18 inn18 clk q18 qb18 cmp_sa
+cq18 q18 0 3f
+cqb18 qb18 0 3f
+rp19 ps inp19 44k
+xcp19 inp19 0 cap_cmim w=25.8u l=25.8u
+rn19 ns inn19 44k
+xcn19 inn19 0 cap_cmim w=25.8u l=25.8u
+x19 vin 0 inp19 inn19 clk q19 qb19 cmp_sa
+cq19 q19 0 3f
+cqb19 qb19 0 3f
 
-.tran 20p 1240n
+.tran 20p 1040n
 
 .control
 run
@@ -229,10 +286,94 @@ if tq11 > 0
   let sum2 = sum2 + off11 * off11
   let count = count + 1
 end
+meas tran tq12 when v(q12)=0.6 fall=1 td=25n
+if tq12 > 0
+  meas tran vt12 find v(inn12) at=tq12
+  meas tran vp12 find v(inp12) at=tq12
+  let off12 = (vt12 - vp12) * 1e3
+  echo "offset_12_mv = $&off12"
+  let sum = sum + off12
+  let sum2 = sum2 + off12 * off12
+  let count = count + 1
+end
+meas tran tq13 when v(q13)=0.6 fall=1 td=25n
+if tq13 > 0
+  meas tran vt13 find v(inn13) at=tq13
+  meas tran vp13 find v(inp13) at=tq13
+  let off13 = (vt13 - vp13) * 1e3
+  echo "offset_13_mv = $&off13"
+  let sum = sum + off13
+  let sum2 = sum2 + off13 * off13
+  let count = count + 1
+end
+meas tran tq14 when v(q14)=0.6 fall=1 td=25n
+if tq14 > 0
+  meas tran vt14 find v(inn14) at=tq14
+  meas tran vp14 find v(inp14) at=tq14
+  let off14 = (vt14 - vp14) * 1e3
+  echo "offset_14_mv = $&off14"
+  let sum = sum + off14
+  let sum2 = sum2 + off14 * off14
+  let count = count + 1
+end
+meas tran tq15 when v(q15)=0.6 fall=1 td=25n
+if tq15 > 0
+  meas tran vt15 find v(inn15) at=tq15
+  meas tran vp15 find v(inp15) at=tq15
+  let off15 = (vt15 - vp15) * 1e3
+  echo "offset_15_mv = $&off15"
+  let sum = sum + off15
+  let sum2 = sum2 + off15 * off15
+  let count = count + 1
+end
+meas tran tq16 when v(q16)=0.6 fall=1 td=25n
+if tq16 > 0
+  meas tran vt16 find v(inn16) at=tq16
+  meas tran vp16 find v(inp16) at=tq16
+  let off16 = (vt16 - vp16) * 1e3
+  echo "offset_16_mv = $&off16"
+  let sum = sum + off16
+  let sum2 = sum2 + off16 * off16
+  let count = count + 1
+end
+meas tran tq17 when v(q17)=0.6 fall=1 td=25n
+if tq17 > 0
+  meas tran vt17 find v(inn17) at=tq17
+  meas tran vp17 find v(inp17) at=tq17
+  let off17 = (vt17 - vp17) * 1e3
+  echo "offset_17_mv = $&off17"
+  let sum = sum + off17
+  let sum2 = sum2 + off17 * off17
+  let count = count + 1
+end
+meas tran tq18 when v(q18)=0.6 fall=1 td=25n
+if tq18 > 0
+  meas tran vt18 find v(inn18) at=tq18
+  meas tran vp18 find v(inp18) at=tq18
+  let off18 = (vt18 - vp18) * 1e3
+  echo "offset_18_mv = $&off18"
+  let sum = sum + off18
+  let sum2 = sum2 + off18 * off18
+  let count = count + 1
+end
+meas tran tq19 when v(q19)=0.6 fall=1 td=25n
+if tq19 > 0
+  meas tran vt19 find v(inn19) at=tq19
+  meas tran vp19 find v(inp19) at=tq19
+  let off19 = (vt19 - vp19) * 1e3
+  echo "offset_19_mv = $&off19"
+  let sum = sum + off19
+  let sum2 = sum2 + off19 * off19
+  let count = count + 1
+end
 let mean = sum / count
 let sigma = sqrt((sum2 - count * mean * mean) / (count - 1))
 echo "samples = $&count"
 echo "offset_mean_mv = $&mean"
 echo "offset_sigma_mv = $&sigma"
+
+* at vout through the 3.2 divider of thi
+let vout_sigma_mv = sigma * 3.2
+echo "vout_sigma_mv = $&vout_sigma_mv"
 .endc
 .end

@@ -1,5 +1,6 @@
 comparator trip point against a slow reference ramp, tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../../build/xschem/sub/cmp_sa.spice
 .include ../../build/xschem/sub/clk_buf.spice

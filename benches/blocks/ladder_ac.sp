@@ -8,14 +8,15 @@
 vout vout 0 dc 0.9 ac 1
 xladder vout 0 fb tlo thi ladder
 
-* input devices as in ota_fc and cmp_sa, sources at the tail voltage of each
+* input devices as in ota_fc and the cmp_sa preamplifier, sources at the tail voltage of each
 vtail tail 0 0.95
 xota_in ota_drain fb tail tail sg13_lv_pmos w=40u l=0.8u ng=8
 vdrain ota_drain 0 0.3
-xlow_in low_drain tlo tail tail sg13_lv_pmos w=8u l=0.5u ng=4
-xhigh_in high_drain thi tail tail sg13_lv_pmos w=8u l=0.5u ng=4
-vlow low_drain 0 0.3
-vhigh high_drain 0 0.3
+vptail ptail 0 0.65
+xlow_in low_drain tlo ptail ptail sg13_lv_pmos w=24u l=1.25u ng=4
+xhigh_in high_drain thi ptail ptail sg13_lv_pmos w=24u l=1.25u ng=4
+vlow low_drain 0 0.28
+vhigh high_drain 0 0.28
 
 .control
 ac dec 20 1 200meg

@@ -4,8 +4,9 @@ A hybrid low-dropout regulator hard IP for IHP SG13G2 (sg13_lv devices only). It
 0.2 to 2 mA from a 1.1 to 1.32 V rail over -20 to 85 C, for a DSP domain beside an electrode front end.
 Two loops share one output node and a 200 pF cap_cmim bank, and they are separated by voltage error
 rather than by frequency. An output-pole-dominant analog loop regulates alone while VOUT lies within
-60 mV of 0.9 V. Outside that band, two clocked StrongARM comparators set a flag and a 100 MHz
-controller steps a 64-unit PMOS array until VOUT returns, then releases it one unit at a time.
+60 mV of 0.9 V. Outside that band, two clocked StrongARM comparators behind static preamplifiers set
+a flag and a 100 MHz controller steps a 64-unit PMOS array until VOUT returns, then releases it one
+unit at a time.
 
 ```
  VIN ──┬──────────────┬────────────────────────────┬────────────┐
