@@ -39,15 +39,15 @@ C {sg13g2_pr/rppd.sym} 1040 500 0 0 {name=RL[34:0] w=2e-6 l=27.6e-6 model=rppd b
 C {lab_pin.sym} 1040 470 0 1 {name=lRLt lab=THI,rl[33:0]}
 C {lab_pin.sym} 1040 530 0 1 {name=lRLb lab=rl[33:0],VSS}
 T {35 units} 1100 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 120 720 0 0 {name=CT model=cap_cmim w=31.2e-6 l=31.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 720 0 0 {name=CT model=cap_cmim w=33.8e-6 l=33.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 690 0 1 {name=lCTt lab=VOUT}
 C {lab_pin.sym} 120 750 0 1 {name=lCTb lab=TLO}
-T {1.46 pF, in proportion to 1/72} 180 670 0 0 0.2 0.2 {}
+T {1.71 pF, 1/72 trimmed for the rppd substrate capacitance and 128 fF of comparator input} 180 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 580 720 0 0 {name=CM model=cap_cmim w=118e-6 l=118e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 580 690 0 1 {name=lCMt lab=TLO}
 C {lab_pin.sym} 580 750 0 1 {name=lCMb lab=THI}
 T {21 pF, in proportion to 1/5} 640 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 720 0 0 {name=CL model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 720 0 0 {name=CL model=cap_cmim w=42.6e-6 l=42.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 690 0 1 {name=lCLt lab=THI}
 C {lab_pin.sym} 1040 750 0 1 {name=lCLb lab=VSS}
-T {3 pF, in proportion to 1/35, so each tap sees about 3 pF against kickback} 1100 670 0 0 0.2 0.2 {}
+T {2.72 pF, 1/35 less the comparator input on thi} 1100 670 0 0 0.2 0.2 {}
