@@ -34,20 +34,20 @@ array set device {
 set rows {
     pass     VIN   {- pass*20 -}
     bufp     VIN   {sense diode returnout*2 diode returnin}
-    mirror   VIN   {mirx miro*2 mirx}
     standing VIN   {standing*6}
-    bias     VIN   {clampbias vcnp}
     tail     VIN   {tail*8}
     pair1    tail  {- inp*2 inn*4 inp*2 -}
     pair2    tail  {- inn*2 inp*4 inn*2 -}
-    bufn     VSS   {drive replica}
-    mirn     VSS   {sensein senseout | clampdiode | clamp}
-    cas      VSS   {casp | casn}
-    vcnn     VSS   {vcnn}
     sink1    VSS   {- sinkp*2 sinkn*2 -}
     sink2    VSS   {- sinkn*2 sinkp*2 -}
     sink3    VSS   {- sinkn*2 sinkp*2 -}
     sink4    VSS   {- sinkp*2 sinkn*2 -}
+    cas      VSS   {casp | casn}
+    mirror   VIN   {mirx miro*2 mirx}
+    bias     VIN   {clampbias vcnp}
+    bufn     VSS   {drive replica}
+    mirn     VSS   {sensein senseout | clampdiode | clamp}
+    vcnn     VSS   {vcnn}
 }
 
 # R-C branch: model, total width and length, rppd segments in series or cap_cmim units a side,
@@ -57,8 +57,12 @@ array set passive {
     cz  {cmim 44.7 44.7 2  nz  VSS top}
 }
 
-# vertical metal3 trunks in the channel at the left, one a net
-set trunks {VIN VSS VOUT gate ota x vcn f1 f2 tail REF FB VBN VBP nz s t c d}
+# net pairs that must not couple: below a row they get a supply strap between them, and the
+# trunk order keeps them apart in the channel
+set apart {{f1 f2} {ota x} {s t}}
+
+# vertical metal3 trunks in the channel at the left, one a net; "-" leaves a track empty
+set trunks {VOUT s nz gate t c d VBP REF tail FB VBN vcn f1 - VSS - f2 x VIN - ota}
 set ports {VIN VSS REF FB VOUT VBN VBP}
 
 set lines {}
@@ -66,6 +70,8 @@ set blocks {}
 set pitch 0.8
 set rowx [expr {[llength $trunks] * $pitch + 1.5}]
 set gap 1.6
+# strap pitch below a row; 0.75 um rather than 0.6 takes a third off the coupling of neighbours
+set stride 0.75
 
 # Magic would load an earlier ldo_core.mag here and draw over it
 file mkdir build/layout
@@ -182,7 +188,7 @@ proc chain {name guard fingers} {
 
 # one row of generated devices, from top down; returns its bottom, right side and kind
 proc row {name guard pattern top} {
-    global device rowx drawn
+    global device rowx drawn stride apart
 
     # fingers of each device in the row
     set segments {{}}
@@ -238,14 +244,24 @@ proc row {name guard pattern top} {
     }
 
     # nets on straps below the row, gate nets above it
-    set below [lsort -unique [concat $strips [list $guard]]]
+    set nets [lsort -unique [concat $strips [list $guard]]]
+    set supplies [list VIN VSS $guard]
+    set below {}
+    foreach net $nets {
+        if {$net in $supplies} continue
+        if {[lsort [list [lindex $below end] $net]] in $apart} { lappend below $guard }
+        lappend below $net
+    }
+    foreach net $nets {
+        if {$net in $supplies && $net ni $below} { lappend below $net }
+    }
     set above {}
     foreach gate $gates part $fingers {
         if {$part ne "-" && [lsearch -exact $above $gate] < 0} { lappend above $gate }
     }
     if {[llength $above] > 2} { error "row $name has more than two gate nets" }
     set height [expr {$half + $pad + 0.215 + 0.6 * ([llength $above] - 1)}]
-    set depth [expr {$half + 0.5 + 0.6 * [llength $below]}]
+    set depth [expr {$half + 0.5 + $stride * [llength $below]}]
     set cy [expr {$top - $height}]
 
     # the devices; the generator's cell is symmetric across, and ends at the poly over the gate contacts
@@ -269,7 +285,7 @@ proc row {name guard pattern top} {
     set ypad [expr {$cy + $half + $pad}]
     set far {}
     foreach net $strips x $stripx {
-        set y [expr {$cy - $half - 0.5 - 0.6 * [lsearch -exact $below $net]}]
+        set y [expr {$cy - $half - 0.5 - $stride * [lsearch -exact $below $net]}]
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$cy - $half + 0.2}]
         via via1 $x $y
         dict set far $net $x
@@ -293,12 +309,24 @@ proc row {name guard pattern top} {
         if {$net ne ""} { strap $net [expr {$ypad + 0.6 * $level}] [dict get $far g$level] }
     }
 
-    # straps, and a via onto the guard ring where the strap crosses it
+    # straps, and a via onto the guard ring where the strap crosses it; a guard strap
+    # between two signal straps runs as far as they do
     set ring [expr {$rowx + 0.3}]
+    set extent {}
     foreach net $below {
-        set y [expr {$cy - $half - 0.5 - 0.6 * [lsearch -exact $below $net]}]
-        if {$net eq $guard} { via via1 $ring $y }
-        strap $net $y [expr {[dict exists $far $net] ? [dict get $far $net] : $ring}]
+        lappend extent [expr {[dict exists $far $net] ? [dict get $far $net] : $ring}]
+    }
+    foreach net $below level [lsearch -all $below *] {
+        set y [expr {$cy - $half - 0.5 - $stride * $level}]
+        set x [lindex $extent $level]
+        if {$net eq $guard} {
+            via via1 $ring $y
+            foreach side {-1 1} {
+                set other [lindex $extent [expr {$level + $side}]]
+                if {$other ne ""} { set x [expr {max($x, $other)}] }
+            }
+        }
+        strap $net $y $x
     }
     return [list [expr {$cy - $depth}] [expr {[lindex $stripx end] + 0.3}] $type]
 }
@@ -361,21 +389,24 @@ for {set n 0} {$n < $segments} {incr n} {
         dict set ends $n,$end [list $cx $ey]
     }
 }
+# the free ends face the middle of the rows, so that the ota trunk stops short
+set open [expr {$side eq "top" ? -1 : 1}]
 for {set n 0} {$n < $segments - 1} {incr n} {
-    set end [expr {$n % 2 ? -1 : 1}]
+    set end [expr {$n % 2 ? $open : -$open}]
     lassign [dict get $ends $n,$end] ax ay
     lassign [dict get $ends [expr {$n + 1}],$end] bx by
     rect metal2 $ax [expr {$ay - 0.15}] $bx [expr {$ay + 0.15}]
 }
 set last [expr {$segments - 1}]
-lassign [dict get $ends 0,-1] ax ay
-lassign [dict get $ends $last,[expr {$segments % 2 ? 1 : -1}]] bx by
+lassign [dict get $ends 0,$open] ax ay
+lassign [dict get $ends $last,[expr {$segments % 2 ? -$open : $open}]] bx by
 rise $ax $ay
 link $from $ax $ay
-# with both ends at the bottom, the far one drops lower so that the two metal4 lines stay apart
+# with both ends on one side, the far one moves in along its segment so that the two metal4 lines stay apart
 if {$by == $ay} {
-    rect metal2 [expr {$bx - 0.15}] [expr {$by - 1.0}] [expr {$bx + 0.15}] $by
-    set by [expr {$by - 1.0}]
+    set inner [expr {$by - 2.0 * $open}]
+    rect metal2 [expr {$bx - 0.15}] [expr {min($by, $inner)}] [expr {$bx + 0.15}] [expr {max($by, $inner)}]
+    set by $inner
     via metal2 $bx $by 0.2
 }
 rise $bx $by
@@ -419,7 +450,7 @@ via metal4 $tab [expr {$rim + 3.0}] 0.2
 link $top $tab [expr {$rim + 3.0}]
 
 # trunks and port labels
-foreach net $trunks {
+foreach net [lsearch -all -inline -not -exact $trunks -] {
     set tx [trunk_x $net]
     set ys [lsort -real $reach($net)]
     set high [expr {max([lindex $ys end], [lindex $ys 0] + 0.6)}]

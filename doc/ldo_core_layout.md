@@ -18,22 +18,28 @@ metal4. Neighbouring rows on the same body net share one guard ring: an n-tap ri
 PMOS rows, an n-tap ring on the input pair's own well (tail), and a p-tap ring on VSS for the NMOS
 rows.
 
+The rows follow the signal path, so that the OTA's inner nets stay short. The cascodes sit right
+below the folding sinks, which sit right below the input pair, and the mirror follows the cascodes in
+a second VIN ring with the bias row. The buffer's input devices, the clamp and the cascode bias come
+next in a second VSS ring, beside the zero resistor, so that the OTA output (ota) runs only from the
+cascode row down to the resistor.
+
 | Row | Fingers, left to right | Finger W/L (um) | Ring |
 |---|---|---|---|
 | pass | dummy, 20 of the pass device, dummy | 5 / 0.13 | VIN |
 | bufp | buf M3, buf M2, buf M7 x2, buf M2, buf M6 | 1.25 / 0.13 | VIN |
-| mirror | M8, M9 x2, M8 | 6 / 1.2 | VIN |
 | standing | buf M8 x6 | 8 / 2 | VIN |
-| bias | buf M9, M10 | 4 / 2 | VIN |
 | tail | M1 x8 | 6 / 2 | VIN |
 | pair1 | dummy, M2 x2, M3 x4, M2 x2, dummy | 7.5 / 1.2 | tail |
 | pair2 | dummy, M3 x2, M2 x4, M3 x2, dummy | 7.5 / 1.2 | tail |
-| bufn | buf M1, buf M12 | 2 / 0.2 | VSS |
-| mirn | buf M4, buf M5, then buf M10, then buf M11 | 1 / 0.5 | VSS |
-| cas | M6, then M7 | 4 / 0.5 | VSS |
-| vcnn | M11 | 1 / 8 | VSS |
 | sink1, sink4 | dummy, M4 x2, M5 x2, dummy | 7 / 8 | VSS |
 | sink2, sink3 | dummy, M5 x2, M4 x2, dummy | 7 / 8 | VSS |
+| cas | M6, then M7 | 4 / 0.5 | VSS |
+| mirror | M8, M9 x2, M8 | 6 / 1.2 | VIN |
+| bias | buf M9, M10 | 4 / 2 | VIN |
+| bufn | buf M1, buf M12 | 2 / 0.2 | VSS |
+| mirn | buf M4, buf M5, then buf M10, then buf M11 | 1 / 0.5 | VSS |
+| vcnn | M11 | 1 / 8 | VSS |
 
 Devices are those of ota_fc unless marked buf (buf_sf). The input pair is a common-centroid array
 over two rows, each device in four pairs of fingers that share a drain. The folding sinks are a
@@ -47,6 +53,17 @@ that row is 1.25 um, so M2 and M7 are two parallel fingers each. M12, the replic
 source strip. M4 and M5 share a source, and the clamp pair M10 and M11 follows in the same row as two
 more devices, because they have no strip in common. The rppd of the R-C branch is four 15 um
 segments in series inside its own p-tap ring, and the cap_cmim is 2 x 2 units of 22.35 um.
+
+## Wiring
+
+The two folding nodes (f1, f2) must not couple, nor must the mirror node and the OTA output (x,
+ota), because f1 and f2 carry opposite signals and a capacitor from x to ota bypasses the mirror.
+Below a row, straps are sorted by net, and a strap on the ring's net runs between two such nets as
+far as the longer of them. In the channel a VSS trunk separates f1 from f2 and a VIN trunk separates
+x from ota, and an empty track lies between each of f1, f2 and ota and the supply trunk beside it.
+Straps below a row are 0.75 um apart, which takes a third off the coupling of neighbours at the
+0.6 um pitch of the gate straps. The zero resistor's two free ends are at its top, so the ota trunk
+ends near the lowest row that it serves.
 
 Resizing is an edit of the device table at the top of the script (model, total width, length,
 fingers and nets) and, where the finger count changes, of the row patterns below it. A "|" in a
@@ -72,12 +89,34 @@ Every port is labelled on its metal3 trunk in the top cell.
 
 From `signoff run signoff/ldo_core.toml --only drc,lvs`: DRC has no error in the kit's KLayout
 decks, LVS matches the schematic (26 devices after parallel fingers are merged and shorted dummies
-dropped, 7 ports), and the cell covers 13516 um2 (88.5 um by 152.7 um).
+dropped, 7 ports), and the cell covers 15355 um2 (90.9 um by 168.9 um).
+
+The extraction (`signoff extract signoff/ldo_core.toml ldo_core`) gives the wiring capacitance below
+on the OTA's inner nets, summed over the capacitors of `build/extracted/ldo_core.spice`.
+
+| Net | Wiring | Largest parts | Coupling to its partner |
+|---|---|---|---|
+| f1 | 41.4 fF | 23.3 fF to VSS, 6.8 fF to tail, 6.6 fF to VBN | 0.5 fF to f2 |
+| f2 | 41.1 fF | 22.2 fF to VSS, 6.6 fF to tail, 5.5 fF to VBN | 0.5 fF to f1 |
+| x | 12.7 fF | 8.6 fF to VIN, 2.4 fF to VSS | 0.8 fF to ota |
+| ota | 11.8 fF | 4.0 fF to VSS, 2.9 fF to VIN, 1.5 fF to the buffer's d | 0.8 fF to x |
+
+Most of the folding nodes' load is the four sink rows, where each of them has a strap of 24 to 44 um
+beside the VSS strap. The regulator's stability bench with this extraction
+(`signoff sim signoff/hybrid_ldo.toml stability`) gives the phase margins below with the array at
+code 0.
+
+| Corner | 0.2 mA | 1 mA | 2 mA | Crossover at 2 mA |
+|---|---|---|---|---|
+| tt | 63.1 deg | 54.4 deg | 51.5 deg | 38.1 MHz |
+| fast_hot | 59.7 deg | 48.1 deg | 43.6 deg | 46.6 MHz |
+
+At fast_hot and 2 mA the margin is below the specification's 45 degrees.
 
 The bench `benches/ldo_core_offset.sp` closes the extracted core through a 1:3 divider with the
 ladder's 23 kOhm at 1 mA. Over 20 fixed-seed mismatch samples at tt
 (`signoff sim signoff/ldo_core.toml core_offset --corner tt --samples 20`), fb minus REF lies
-between -0.91 and +1.13 mV (sigma 0.58 mV), within the row's ±3.6 mV.
+between -1.27 and +0.77 mV (sigma 0.57 mV), within the row's ±3.6 mV.
 
 The planted fault `tests/faults/layout_dummy_gates_open.patch` leaves the dummy gates open, and
 LVS catches it, because the 8 NMOS and 6 PMOS dummies no longer drop out.
