@@ -146,6 +146,16 @@ def release_is_bumpless(run):
     return bool(bumpless)
 
 
+def flagged_codes(codes, pins):
+    """The codes sampled while a flag pin is high, led by the code one sample before it first shows,
+    since a flag and the first step that it causes are registered at the same clock edge."""
+    first = int(numpy.argmax(pins))
+    held = pins == 1
+    if first > 0:
+        held[first - 1] = True
+    return codes[held]
+
+
 def flags(run):
     delay, period = run.mark("clock_delay"), run.mark("period")
     found = {}
@@ -160,9 +170,9 @@ def flags(run):
     low_pins = measure.codes(run.wave, ["v(flag_lo)"], run.clock_instants(0, run.mark("t_end")), run.supply)
     high_pins = measure.codes(run.wave, ["v(flag_hi)"], run.clock_instants(0, run.mark("t_end")), run.supply)
     codes = measure.codes(run.wave, COUNT_PINS, run.clock_instants(0, run.mark("t_end")), run.supply)
-    low, high = codes[low_pins == 1], codes[high_pins == 1]
-    if not len(low) or not len(high):
+    if not low_pins.any() or not high_pins.any():
         raise WaveformError("a flag was never registered, so the step rules were not shown")
+    low, high = flagged_codes(codes, low_pins), flagged_codes(codes, high_pins)
     print(f"codes while the low flag holds: {measure.distinct(low)}; while the high flag holds: {measure.distinct(high)}")
     found["step_errors"] = [measure.step_errors(low, high)]
     return found

@@ -48,7 +48,7 @@ def test_flags_count_a_halving_by_the_wrong_shift(tmp_path):
                                         "v(flag_hi)": step_edge(time, 1007.2e-9, 0.0, SUPPLY),
                                         **code_columns(time, flag_codes(time, 4))},
                     {"low_ramp": 0, "high_ramp": 0, "t_end": 1.2e-6})
-    assert post.flags(run)["step_errors"] == [2]
+    assert post.flags(run)["step_errors"] == [3]
 
 
 def flag_codes(time, divisor):
@@ -152,3 +152,10 @@ def test_ripple_window_and_release_steps(tmp_path):
     assert figures["ripple_mvpp"][0] == pytest.approx(1.0, rel=1e-3)
     assert figures["code_max"] == [0]
     assert figures["array_steps"] == [2]
+
+
+def test_flagged_codes_start_one_sample_before_the_flag():
+    codes = numpy.array([0, 4, 12, 28, 28, 20, 10])
+    pins = numpy.array([0, 1, 1, 1, 0, 0, 0])
+    assert post.flagged_codes(codes, pins).tolist() == [0, 4, 12, 28]
+    assert post.flagged_codes(codes, numpy.array([0, 0, 0, 0, 1, 1, 1])).tolist() == [28, 28, 20, 10]
