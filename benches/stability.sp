@@ -35,7 +35,8 @@ foreach load_value 0.2m 1m 2m
       let loop_phase = 180/pi*cph(loop)
       meas ac crossover when loop_db=0
       meas ac phase_at_crossover find loop_phase at=crossover
-      let pm_deg = 180 + phase_at_crossover
+      * cph unwraps from the first frequency, which can leave the phase a whole turn high
+      let pm_deg = 180 + phase_at_crossover - 360*floor((360 + phase_at_crossover)/360)
       echo mark load $&load_now code $&code_now crossover $&crossover
       print pm_deg
       * the check runs with the loop closed, since the break holds fb_in in a transient

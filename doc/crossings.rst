@@ -227,52 +227,52 @@ B low).
      - slow_passives_bcs
      - fast_passives_wcs
    * - Decision, rise / fall (ps)
-     - 613 / 691
-     - 1128 / 1253 (miss)
-     - 409 / 461
-     - 602 / 677
-     - 577 / 652
-     - 1129 / 1253 (miss)
-     - 409 / 462
+     - 498 / 566
+     - 812 / 918
+     - 370 / 417
+     - 476 / 541
+     - 486 / 553
+     - 814 / 920
+     - 375 / 422
    * - Clock buffer delay (ps)
-     - 88
-     - 121
-     - 68
-     - 87
-     - 86
-     - 121
-     - 68
+     - 92
+     - 127
+     - 71
+     - 91
+     - 90
+     - 127
+     - 71
    * - Current per comparator (uA)
-     - 10.5 (miss)
+     - 9.4
+     - 7.4
+     - 12.5
+     - 9.6
+     - 9.6
      - 7.8
-     - 14.5
-     - 11.1
-     - 10.5
-     - 7.8
-     - 13.9
+     - 11.7
    * - Kickback on tap / reference (mV)
-     - 23.3 / 24.2
-     - 14.9 / 15.2
-     - 35.6 / 37.2
-     - 23.2 / 24.0
-     - 25.0 / 26.0
-     - 18.1 / 18.7
-     - 29.1 / 30.2
+     - 2.5 / 2.6
+     - 1.9 / 2.0
+     - 3.8 / 4.0
+     - 2.4 / 2.5
+     - 2.7 / 2.8
+     - 2.4 / 2.5
+     - 3.1 / 3.2
    * - A / B at 299 ns
      - high / low
      - high / low
-     - low / low (miss)
+     - high / low
      - high / low
      - high / low
      - high / low
      - high / low
 
-The decision misses its 1 ns budget at slow_cold, and ``slow_passives_bcs`` is no better. Raising the
-supply to 1.32 V (``slow_cold_1v32``) brings it to 0.6 ns. The current budget of 10 uA applies at tt,
-where the comparator draws 10.5 uA. At fast_hot comparator A reads low at the end of the run,
-so its decision at 1 mV overdrive does not hold there. Both fast crossings read correctly, with less
-kickback than fast_hot. The kickback on the tap is 15 to 36 mV in every column, far above the
-1 mV overdrive.
+These figures are from the comparator with its static preamplifier (``doc/notes/cmp-offset-latch-gain.md``),
+run again with ``make crossings`` and ``make crossings CROSSINGS="tt slow_cold fast_hot"`` after it
+replaced the first cut. The decision stays under its 1 ns budget in every column, slowest at
+``slow_passives_bcs`` (0.92 ns), and both comparators read correctly at the end of every run. The first
+cut missed the budget at slow_cold and ``slow_passives_bcs`` (1.25 ns), read wrongly at fast_hot and
+kicked the tap by 15 to 36 mV.
 
 PMOS array unit
 ---------------

@@ -53,7 +53,7 @@ set rows {
 # R-C branch: model, total width and length, rppd segments in series or cap_cmim units a side,
 # the two nets (a capacitor's top plate first), and the edge of the rows that it is placed beside
 array set passive {
-    rz  {rppd 0.5  60   4  ota nz  bottom}
+    rz  {rppd 0.5  50   4  ota nz  bottom}
     cz  {cmim 44.7 44.7 2  nz  VSS top}
 }
 
