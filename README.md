@@ -9,19 +9,20 @@ a flag and a 100 MHz controller steps a 64-unit PMOS array until VOUT returns, t
 unit at a time.
 
 ```
- VIN ──┬──────────────┬────────────────────────────┬────────────┐
-       │         ┌────┴────┐                  ┌────┴────┐       │
- VREF ─┤R        │  bias   │                  │ 64-unit │◄── EN[63:0] ──┐
- 0.3 V │         └──┬───┬──┘                  │  array  │       │       │
-       ├─RC─► OTA ──┴──►buffer──► pass PMOS ──┴────┬────┴──► VOUT ─┴─ 200 pF
-       │      ▲ fb                                 │               │
-       │      └──── fb divider (rppd) ◄────────────┤               │
-       │                                           │               │
-       │      ┌──── threshold ladder (rppd) ◄──────┘               │
-       │      │ tlo            │ thi                               │
-       ├─RC─► cmp_lo           cmp_hi ◄──                          │
-       │        │ FLAG_LO_IN      │ FLAG_HI_IN                     │
- CLK ──┴─► clk_buf ─────► ldo_ctrl (SystemVerilog) ────────────────┘
+ VIN ──┬──────────────┬──────────────────────────────────┬─────────────┐
+       │         ┌────┴────┐                        ┌────┴────┐        │
+ VREF ─┤R        │  bias   ├──► array_bias ─ VLOW ─►│ 64-unit │◄── EN[63:0] ──┐
+ 0.3 V │         └──┬───┬──┘                        │  array  │        │       │
+       │   ┌────────┴───┴── ldo_core (drawn) ──┐    └────┬────┘        │       │
+       ├─RC┼─► OTA ──► shunt-feedback ──► pass ┼─────────┴──► VOUT ────┴─ 200 pF
+       │   │   ▲ fb    buffer          PMOS    │              │                │
+       │   └───┼───────────────────────────────┘              │                │
+       │       └──── fb divider (rppd) ◄──────────────────────┤                │
+       │      ┌───── threshold ladder (rppd) ◄────────────────┘                │
+       │      │ tlo            │ thi                                           │
+       ├─RC─► cmp_lo           cmp_hi      (preamplifier and StrongARM each)   │
+       │        │ FLAG_LO_IN      │ FLAG_HI_IN                                 │
+ CLK ──┴─► clk_buf ─────► ldo_ctrl (SystemVerilog) ────────────────────────────┘
                           OVERRIDE, CODE_IN[6:0] ─► COUNT[6:0], FLAG_LO, FLAG_HI
 ```
 
@@ -39,6 +40,21 @@ unit at a time.
 | CODE_IN[6:0] | input | forced code, 0 to 64; 65 to 127 clamp to 64 |
 | COUNT[6:0] | output | array code in use |
 | FLAG_LO, FLAG_HI | output | registered comparator flags, VOUT below 0.84 V and above 0.96 V |
+
+## Blocks
+
+| Block | Form | Design |
+|---|---|---|
+| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 15,355 um2 (`doc/ldo_core_layout.md`); every bench of the regulator simulates its extracted netlist |
+| ota_fc | xschem | PMOS-input folded cascode, input pair 60u/1.2u, R-C branch of 25 kOhm and 3 pF that sets the mid-band gain |
+| buf_sf | xschem | NMOS common-source stage into a PMOS diode at 1:40 of the pass device, with a shunt loop that senses the pass gate and returns current to it, a standing current for light-load gm and an input clamp against wind-up |
+| pass_pmos | xschem | 100u/0.13u in 20 fingers |
+| ladder | xschem | compensated rppd divider, fb at 1/3 (23 kOhm at the tap) and a separate threshold string for 0.84 and 0.96 V |
+| cmp_sa | xschem | static PMOS preamplifier before a PMOS-input StrongARM and SR latch |
+| array_unit, array_bias | xschem | PMOS unit and driver; the drivers' low level comes from a replica unit, about 40 uA a unit at every corner |
+| bias, clk_buf, cap_out | xschem | constant-gm reference with start-up, clock inverter chain, 199 pF of cap_cmim |
+| pmos_array, ldo_analog, hybrid_ldo | SPICE | the levels above the leaves |
+| ldo_ctrl | SystemVerilog | step, wait, halve, hold and release (one unit every 11 cycles), override with clamp |
 
 ## Results
 
