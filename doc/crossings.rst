@@ -54,7 +54,8 @@ exactly. The benches are:
    * - array_unit, array_bias
      - ``array_unit_tt``
 
-Every figure below comes from one run of ``make crossings`` (the four crossings) and one of
+The figures come from the design as it stands, with the OTA's mid-band resistor at 25 kOhm and the
+comparator's preamplifier. Every figure below comes from one run of ``make crossings`` (the four crossings) and one of
 ``make crossings CROSSINGS="tt slow_cold fast_hot"`` (the first three columns), each named by its
 bench and column. Figures outside their budget, or where a block stops working, are marked (miss).
 
@@ -119,37 +120,37 @@ past the reference. The floor is taken at VSD = 0.2 V, the top with VOUT at 0.9 
      - 0.3, 0.000
      - 6.5, 0.188
    * - Crossover at 0.2 / 1 / 2 mA (MHz)
-     - 21.3 / 32.4 / 37.4
-     - 15.8 / 23.8 / 23.7
-     - 24.1 / 39.0 / 45.7
-     - 19.8 / 31.0 / 37.6
-     - 21.4 / 31.2 / 31.8
-     - 20.8 / 29.2 / 27.6
-     - 19.3 / 32.1 / 38.4
+     - 18.1 / 27.7 / 32.1
+     - 13.4 / 20.3 / 20.3
+     - 20.6 / 33.5 / 39.5
+     - 16.8 / 26.5 / 32.3
+     - 18.3 / 26.7 / 27.3
+     - 17.6 / 25.0 / 23.8
+     - 16.5 / 27.4 / 33.1
    * - Phase margin at 0.2 / 1 / 2 mA (deg)
-     - 68.9 / 61.9 / 59.5
-     - 71.9 / 68.6 / 73.6
-     - 68.1 / 56.8 / 52.8
-     - 69.4 / 61.8 / 57.3
-     - 69.5 / 64.7 / 68.7
-     - 70.2 / 68.0 / 74.1
-     - 69.9 / 59.1 / 54.2
+     - 71.0 / 66.6 / 65.1
+     - 73.2 / 72.3 / 77.7
+     - 70.3 / 62.3 / 59.3
+     - 71.7 / 66.6 / 63.2
+     - 71.1 / 68.9 / 73.4
+     - 71.5 / 71.4 / 77.8
+     - 72.0 / 64.4 / 60.7
    * - Gate pole at 0.2 / 1 / 2 mA (MHz)
      - 356 / 799 / 1125
-     - 405 / 867 / 1245
-     - 298 / 751 / 1091
+     - 405 / 866 / 1244
+     - 298 / 750 / 1091
      - 392 / 846 / 1177
      - 316 / 776 / 1139
-     - 411 / 870 / 1255
-     - 304 / 751 / 1091
+     - 411 / 870 / 1254
+     - 304 / 751 / 1090
    * - Gate pole over crossover at 0.2 / 1 / 2 mA
-     - 16.7 / 24.7 / 30.1
-     - 25.6 / 36.4 / 52.4
-     - 12.4 / 19.2 / 23.9
-     - 19.8 / 27.3 / 31.3
-     - 14.8 / 24.9 / 35.8
-     - 19.8 / 29.8 / 45.4
-     - 15.8 / 23.4 / 28.4
+     - 19.7 / 28.9 / 35.0
+     - 30.2 / 42.6 / 61.2
+     - 14.5 / 22.4 / 27.6
+     - 23.4 / 31.9 / 36.4
+     - 17.3 / 29.1 / 41.7
+     - 23.3 / 34.8 / 52.8
+     - 18.4 / 27.4 / 32.9
    * - PSRR at 10 kHz, 1 mA, 1.1 V (dB)
      - 33.9
      - 31.1
@@ -160,7 +161,7 @@ past the reference. The floor is taken at VSD = 0.2 V, the top with VOUT at 0.9 
      - 35.3
 
 The buffer meets its range and its gate pole budget (above 4 times the crossover) in every column.
-The gate pole is at least 12 times the crossover, and the loop's crossover at 0.2 mA stays above
+The gate pole is at least 14.5 times the crossover, and the loop's crossover at 0.2 mA stays above
 13 MHz. PSRR holds the 30 dB limit everywhere but falls short of the 40 dB aim in every column, and
 the smallest margin (30.8 dB) is at ``slow_passives_bcs``.
 
