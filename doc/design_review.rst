@@ -155,21 +155,24 @@ others name their bench and corner.
      - serious
      - Input pair 60u/1.2u, longer sinks, a wider mirror, the fb divider at 23 kOhm and the VREF filter at
        5 kOhm with 20 pF (``doc/notes/noise-shares-and-fixes.md``).
-     - ``noise`` bench, which now prints each block's share: 58.4 uVrms at tt with the extracted core.
+     - ``noise`` bench, which now prints each block's share: 58.4 uVrms at tt and 61.3 at fast_hot with
+       the extracted core (``signoff sim``, one corner each).
    * - 17
      - The buffer is a common-source stage with a diode load, not a shunt-feedback buffer.
      - serious
      - A shunt loop (M3 to M7) senses the pass gate and returns current to it; the input device carries
        the returned current too, plus a standing current, so its gm rises with the loop
        (``doc/notes/buffer-shunt-loop.md``).
-     - ``benches/blocks/buf_sf_*``: gate pole 12 to 52 times the crossover at 0.2, 1 and 2 mA at every
-       corner, gate reaching 0.187 V at slow_cold and within 8.6 mV of VIN at fast_hot.
+     - ``benches/blocks/buf_sf_*`` and ``make crossings``: gate pole 14.5 to 61 times the crossover at
+       0.2, 1 and 2 mA at every corner and crossing, gate reaching 0.187 V at slow_cold and within
+       8.6 mV of VIN at fast_hot.
    * - 18
      - Comparator offset reaches VOUT multiplied by the tap ratio, 8.7 mV sigma at VOUT, and in a
        mismatch sample the low flag fired after the droop's minimum and the loops fought.
      - serious
-     - Threshold sigma at VOUT of about 3 mV is the aim for the comparator, and a specified step must
-       stay inside the band (row 20).
+     - A static preamplifier before the StrongARM divides the latch's offset: 0.61 mV input sigma, 2.0 mV
+       at VOUT (``doc/notes/cmp-offset-latch-gain.md``). A specified step must stay inside the band
+       (row 20).
      - ``step_short`` bench, five fixed-seed samples at tt, rows ``step_short_low_flags`` and
        ``step_low_flags``.
    * - 19
@@ -178,24 +181,27 @@ others name their bench and corner.
      - serious
      - The input device carries the shunt loop's current as well, and the mid-band gain was re-set with
        the OTA's R-C branch.
-     - ``buf_sf`` and ``stability`` benches: crossover at 0.2 mA 21.3 MHz at tt against 10.3 before,
-       PSRR 33.9 dB at tt and 31.1 dB at slow_cold (33.2 dB worst before).
+     - ``buf_sf`` bench: crossover at 0.2 mA 18.1 MHz at tt against 10.3 before; ``psrr`` with the
+       extracted core 31.2 dB at slow_cold (33.2 dB worst before); ``stability`` at fast_hot with the
+       extracted core 50.9 degrees.
    * - 20
      - The array arrives after the droop's minimum and the controller cannot tell a falling VOUT from a
        recovering one, so a specified step must stay inside the band, which needs about 40 mV of droop.
      - serious
      - Light-load loop transconductance raised (crossover at 0.2 mA doubled); any low flag in a
        specified event counts as a failure.
-     - ``step`` bench at tt with the extracted core: 58.7 mV, no low flag. The 40 mV aim is not reached
-       (``doc/notes/band-edge-droop.md``).
+     - ``step`` bench with the extracted core: 52.8, 59.9 and 52.6 mV at tt, slow_cold and fast_hot,
+       no low flag; ``step_short`` at tt, five samples: 52.7 to 56.5 mV, no low flag. The 40 mV aim is
+       not reached (``doc/notes/band-edge-droop.md``).
    * - 21
      - Release starts near 0.1 mA of pass current, where the crossover is about 10 MHz, and released codes
        dipped VOUT 24 and 45 mV at slow_cold.
      - serious
      - A clamp holds the OTA output near the level at which the buffer's input device stops, and the
        release is paced at one unit every 11 clock periods.
-     - ``ripple`` bench at tt: release dip 24.0 mV, 24.5 to 44.0 mV over five mismatch samples, no low
-       flag (rows ``release_low_flags`` and ``release_low_flags_mismatch``). The 10 mV aim is not met.
+     - ``ripple`` bench: release dip 24.0 mV at tt (24.5 to 44.0 mV over five mismatch samples, schematic
+       core) and 1.6 mV at slow_cold (1.6 to 9.4 mV over five samples, extracted core), no low flag
+       (rows ``release_low_flags`` and ``release_low_flags_mismatch``). The 10 mV aim is not met at tt.
    * - 22
      - No single overload level works at every corner, and a sustained overload makes the array cycle.
      - serious
