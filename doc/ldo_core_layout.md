@@ -51,7 +51,7 @@ The buffer's M2 is the 1:40 copy of the pass device, so it is drawn in the row r
 the same length and orientation. M2 and M7 are interleaved between M3 and M6, and every finger of
 that row is 1.25 um, so M2 and M7 are two parallel fingers each. M12, the replica of M1, shares M1's
 source strip. M4 and M5 share a source, and the clamp pair M10 and M11 follows in the same row as two
-more devices, because they have no strip in common. The rppd of the R-C branch is four 15 um
+more devices, because they have no strip in common. The rppd of the R-C branch is four 12.5 um
 segments in series inside its own p-tap ring, and the cap_cmim is 2 x 2 units of 22.35 um.
 
 ## Wiring
@@ -102,16 +102,16 @@ on the OTA's inner nets, summed over the capacitors of `build/extracted/ldo_core
 | ota | 11.8 fF | 4.0 fF to VSS, 2.9 fF to VIN, 1.5 fF to the buffer's d | 0.8 fF to x |
 
 Most of the folding nodes' load is the four sink rows, where each of them has a strap of 24 to 44 um
-beside the VSS strap. The regulator's stability bench with this extraction
-(`signoff sim signoff/hybrid_ldo.toml stability`) gives the phase margins below with the array at
-code 0.
+beside the VSS strap. With this drawing the regulator's stability bench
+(`signoff sim signoff/hybrid_ldo.toml stability`) gave 43.6 degrees at fast_hot and 2 mA with the
+OTA's mid-band resistor at 30 kOhm, below the specification's 45. The resistor was then cut to
+25 kOhm, and the same bench at fast_hot gives the margins below.
 
-| Corner | 0.2 mA | 1 mA | 2 mA | Crossover at 2 mA |
-|---|---|---|---|---|
-| tt | 63.1 deg | 54.4 deg | 51.5 deg | 38.1 MHz |
-| fast_hot | 59.7 deg | 48.1 deg | 43.6 deg | 46.6 MHz |
-
-At fast_hot and 2 mA the margin is below the specification's 45 degrees.
+| Load | Code 0 | Release-start code | Crossover at code 0 |
+|---|---|---|---|
+| 0.2 mA | 63.2 deg | 64.7 deg (1) | 21.6 MHz |
+| 1 mA | 54.5 deg | 66.1 deg (19) | 34.6 MHz |
+| 2 mA | 50.9 deg | 66.9 deg (41) | 40.5 MHz |
 
 The bench `benches/ldo_core_offset.sp` closes the extracted core through a 1:3 divider with the
 ladder's 23 kOhm at 1 mA. Over 20 fixed-seed mismatch samples at tt
