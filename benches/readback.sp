@@ -5,7 +5,7 @@ hybrid LDO readback: forced codes on the count pins and the array gates, and a f
 .include common/regulator.spice
 .include ../spice/ldo_ctrl_cosim.spice
 
-* code 8 forced and released at 2 mA, then each forced code held for five clock periods at 1 mA
+* code 4 forced and released at 2 mA (hold, then one unit every 11 periods, within the 600 ns window), then each forced code held for five clock periods at 1 mA
 .param clock_delay=2n release=300n release_end=900n t_end=1400n
 .csparam clock_delay={clock_delay} release={release} release_end={release_end}
 voverride override_level 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 980n 0 980.1n {vdd})
@@ -14,9 +14,9 @@ vcode0 code_level0 0 pwl(0 0 1050n 0 1050.1n {vdd} 1150n {vdd} 1150.1n 0 1200n 0
 rcode0 code_level0 code_in0 1k
 vcode1 code_level1 0 pwl(0 0 1100n 0 1100.1n {vdd} 1150n {vdd} 1150.1n 0 1200n 0 1200.1n {vdd} 1250n {vdd} 1250.1n 0 1350n 0 1350.1n {vdd})
 rcode1 code_level1 code_in1 1k
-vcode2 code_level2 0 pwl(0 0 1100n 0 1100.1n {vdd} 1150n {vdd} 1150.1n 0 1200n 0 1200.1n {vdd} 1250n {vdd} 1250.1n 0 1350n 0 1350.1n {vdd})
+vcode2 code_level2 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0 1100n 0 1100.1n {vdd} 1150n {vdd} 1150.1n 0 1200n 0 1200.1n {vdd} 1250n {vdd} 1250.1n 0 1350n 0 1350.1n {vdd})
 rcode2 code_level2 code_in2 1k
-vcode3 code_level3 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0 1100n 0 1100.1n {vdd} 1150n {vdd} 1150.1n 0 1200n 0 1200.1n {vdd} 1250n {vdd} 1250.1n 0 1350n 0 1350.1n {vdd})
+vcode3 code_level3 0 pwl(0 0 1100n 0 1100.1n {vdd} 1150n {vdd} 1150.1n 0 1200n 0 1200.1n {vdd} 1250n {vdd} 1250.1n 0 1350n 0 1350.1n {vdd})
 rcode3 code_level3 code_in3 1k
 vcode4 code_level4 0 pwl(0 0 1100n 0 1100.1n {vdd} 1150n {vdd} 1150.1n 0 1200n 0 1200.1n {vdd} 1250n {vdd} 1250.1n 0 1350n 0 1350.1n {vdd})
 rcode4 code_level4 code_in4 1k
@@ -34,7 +34,7 @@ echo mark clock_delay $&clock_delay
 echo mark period $&period
 echo mark release $&release
 echo mark release_end $&release_end
-echo mark release_code 8
+echo mark release_code 4
 echo mark forced 8
 echo mark code0 0
 echo mark check0 1.045e-06
