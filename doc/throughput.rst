@@ -41,9 +41,11 @@ measures for 2 us more.
 Bench CPU times
 ---------------
 
-Wall time of each run in the sign-off run that ``.ci/run`` made on 2026-12-22 in a fresh clone
-(``signoff run signoff/hybrid_ldo.toml``, 8 runs at a time, one ngspice thread each, so wall time is
-close to CPU time). The whole ``.ci/run`` took 20.5 minutes and 142 CPU minutes.
+Wall time of each run in the sign-off run that ``.ci/run`` made on 2026-12-22 in a fresh clone of
+commit 63eb950, with the drawn core's extraction in every bench (``signoff run
+signoff/hybrid_ldo.toml``, 8 runs at a time, one ngspice thread each, so wall time is close to CPU
+time), taken from each run folder's deck and log times. The whole ``.ci/run`` took 29.7 minutes and
+216 CPU minutes; ``signoff run signoff/ldo_core.toml`` added about 10 seconds.
 
 .. list-table::
    :header-rows: 1
@@ -52,47 +54,56 @@ close to CPU time). The whole ``.ci/run`` took 20.5 minutes and 142 CPU minutes.
      - Runs
      - Longest run
      - All runs
-   * - function (4 us)
-     - 3
-     - 317 s
-     - 889 s
-   * - step (4.4 us)
-     - 3
-     - 353 s
-     - 981 s
-   * - ripple (4 us)
+   * - ripple (5.7 us: forced code 28, release at 11 periods a unit, 2 us window)
      - 8
-     - 345 s
-     - 2535 s
-   * - startup (6 us)
-     - 3
-     - 390 s
-     - 1139 s
-   * - iq (0.8 us, controller as 231 kit cells)
-     - 1
-     - 342 s
-     - 342 s
-   * - readback (1.4 us)
-     - 1
-     - 124 s
-     - 124 s
-   * - flags (1.2 us)
-     - 1
-     - 82 s
-     - 82 s
+     - 613 s
+     - 4491 s
    * - dcerr (2 x 300 ns)
      - 30
-     - 69 s
-     - 1752 s
-   * - stability (5 or 6 ac runs, each with its check)
+     - 89 s
+     - 2195 s
+   * - step (4.4 us)
      - 3
-     - 185 s
-     - 508 s
-   * - noise
+     - 563 s
+     - 1517 s
+   * - startup (6 us)
      - 3
-     - 31 s
-     - 83 s
+     - 486 s
+     - 1403 s
+   * - function (4 us)
+     - 3
+     - 492 s
+     - 1361 s
+   * - stability (6 ac runs, each with its check)
+     - 3
+     - 252 s
+     - 695 s
+   * - step_short (1.1 us, five mismatch samples)
+     - 5
+     - 100 s
+     - 491 s
+   * - iq (controller as kit cells)
+     - 1
+     - 330 s
+     - 330 s
+   * - readback (1.4 us)
+     - 1
+     - 123 s
+     - 123 s
+   * - flags (1.2 us)
+     - 1
+     - 115 s
+     - 115 s
    * - psrr
      - 3
-     - 34 s
-     - 93 s
+     - 40 s
+     - 113 s
+   * - noise
+     - 3
+     - 39 s
+     - 112 s
+
+The ripple runs are the longest, at about 10 minutes each under a full machine, against the 10 CPU
+minutes allowed for one transistor run; the release at one unit every 11 periods needs their 5.7 us.
+The whole run sits at the 30-minute aim with no room to spare. The dcerr runs now carry a 0.5 ns step
+ceiling, which the figures above do not include.

@@ -58,39 +58,50 @@ unit at a time.
 
 ## Results
 
-The figures below come from the sign-off run that `.ci/run` made on 2026-12-22 in a fresh clone
-(`signoff run signoff/hybrid_ldo.toml`, corners tt, slow_cold and fast_hot, mismatch samples as the
-limits name them), in which every block is simulated from its schematic netlist with estimated wire
-loads. No block is drawn yet, so no figure comes from an extracted layout, and the Python model is
-not built yet. The verdict of that run is SIGNOFF OPEN: every failure is on the pending list.
+The figures below come from the sign-off run that `.ci/run` made on 2026-12-22 in a fresh clone of
+commit 63eb950 (`signoff run signoff/hybrid_ldo.toml`, corners tt, slow_cold and fast_hot, mismatch
+samples as the rows name them). In every bench of the regulator the core (OTA, buffer and pass device)
+is its extracted layout, which the report shows by leaving ldo_core out of the cells simulated from
+their SPICE netlists; every other block is its schematic netlist with estimated wire loads. Magic
+extracts capacitance only. The Python model is not built yet. Three rows failed in that run for
+reasons of the benches, not the circuit, and were rerun with `signoff sim` after the fix, as the table
+says.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Worst figure | Where | Netlist, run |
 |---|---|---|---|---|
-| settled VOUT error, 0.2-2-0.2 mA, tt | within ±30 mV | +2.4 mV | tt | met (schematic) |
-| settled VOUT error, every corner | within ±30 mV | +10.8 mV | fast_hot | met (schematic) |
-| droop, 0.2 to 2 mA, 1 ns edges, four clock phases | at most 180 mV | 67.4 mV | fast_hot | met (schematic, not extracted) |
-| overshoot, 2 to 0.2 mA, settled and 100 ns after the up step | at most 180 mV | 57.6 mV | slow_cold | met (schematic, not extracted) |
-| ripple, 2 us at 1 mA after a forced code is released | at most 3 mVpp | 0.20 mVpp | fast_hot | met (schematic) |
-| ripple, fixed-seed mismatch, 5 samples | at most 3 mVpp | 0.19 mVpp | tt | met (schematic) |
-| output noise, 10 Hz to 100 kHz, 1 mA, .noise estimate | at most 80 uVrms | 95.4 uVrms | fast_hot | missed (schematic); 85.0 at tt, 77.3 at slow_cold |
-| untrimmed DC error, 0.2 and 2 mA, 1.1 and 1.32 V, 5 samples | within ±30 mV | +14.2 mV | fast_hot, 1.32 V | met (schematic) |
-| PSRR at 10 kHz, 1 mA, VIN 1.1 V | at least 30 dB | 33.2 dB | fast_hot | met (schematic, not extracted) |
-| phase margin, 0.2 to 2 mA, code 0 and release-start code | at least 45 deg | 52.3 deg | fast_hot, 2 mA | met (schematic) |
-| quiescent current, clock running, controller as kit cells | at most 250 uA | 116.2 uA | tt | met (schematic) |
-| start-up from a 1 us VIN ramp | at most 5 us | 0.21 us | slow_cold | met (schematic) |
-| forced-code read-back on pins and array gates | 0 errors | 0 | tt | met (schematic) |
-| low flag trip, minus 0.84 V | within ±10 mV | +1.8 mV | tt | met (schematic) |
-| high flag trip, minus 0.96 V | within ±10 mV | +6.5 mV | tt | met (schematic) |
-| droop, stretch | at most 120 mV | 67.4 mV | fast_hot | met (schematic) |
-| recovery to ±15 mV, stretch | at most 300 ns | 188 ns | slow_cold | met (schematic) |
+| settled VOUT error, 0.2-2-0.2 mA, tt | within ±30 mV | -1.3 mV | tt | extracted core, CI |
+| settled VOUT error, every corner | within ±30 mV | -6.4 mV | slow_cold | extracted core, CI |
+| droop, 0.2 to 2 mA, 1 ns edges, four clock phases | at most 180 mV | 59.9 mV | slow_cold | extracted core, CI |
+| overshoot, 2 to 0.2 mA, settled and 100 ns after the up step | at most 180 mV | 60.5 mV | slow_cold | extracted core, CI |
+| ripple, 2 us at 1 mA after a forced code is released | at most 3 mVpp | 0.020 mVpp | fast_hot | extracted core, CI (the row failed there on a unit check of its tiny figure; `as_printed` added) |
+| ripple, fixed-seed mismatch, 5 samples | at most 3 mVpp | 0.012 mVpp | tt | extracted core, CI, as above |
+| output noise, 10 Hz to 100 kHz, 1 mA, .noise estimate | at most 80 uVrms | 61.3 uVrms | fast_hot | extracted core, CI |
+| untrimmed DC error, 0.2 and 2 mA, 1.1 and 1.32 V, 5 samples | within ±30 mV | -2.5 mV | slow_cold, 1.32 V | extracted core; one sample stopped with a timestep too small in CI, all ten values from `signoff sim ... dcerr --corner slow_cold --at vdd=1.32` after a 0.5 ns step ceiling |
+| PSRR at 10 kHz, 1 mA, VIN 1.1 V | at least 30 dB | 31.2 dB | slow_cold | extracted core, CI |
+| phase margin, 0.2 to 2 mA, code 0 and release-start code | at least 45 deg | 50.9 deg | fast_hot, 2 mA | extracted core, CI |
+| quiescent current, clock running, controller as kit cells | at most 250 uA | 224.1 uA | tt | extracted core, CI |
+| start-up from a 1 us VIN ramp | at most 5 us | 0.70 us | fast_hot | extracted core, CI |
+| forced-code read-back on pins and array gates | 0 errors | 0 | tt | extracted core, `signoff sim ... readback --corner tt` after the release window was fitted to 11 cycles a unit (1 error in CI) |
+| low flag trip, minus 0.84 V | within ±10 mV | +1.9 mV | tt | extracted core, CI |
+| high flag trip, minus 0.96 V | within ±10 mV | +5.3 mV | tt | extracted core, CI |
+| droop, stretch | at most 120 mV | 59.9 mV | slow_cold | extracted core, CI |
+| recovery to ±15 mV, stretch | at most 300 ns | 142 ns | slow_cold | extracted core, CI |
 | model droop against transistors | within 20% | not built | | pending |
 | controller logic bench, reset test, flow slack and routing | | not built | | pending |
 
-The project's own rows: the array code changes during the function sequence at tt (0 changes,
-missed: the analog loop alone holds the specified step at the edge of the band), the controller
-halves and releases a forced code at tt (5 changes, met), and the code stays zero in the ripple
-window (0 at every corner, met). Every unmet row and every part not built yet is listed with its
-reason in `signoff/pending`.
+The project's own rows, all from the same CI run: no low flag registered in any specified step at any
+corner (`step_low_flags`) or in the five mismatch samples of the short step sequence at tt, whose droop
+reaches 56.5 mV and overshoot 35.5 mV; no low flag during the release of a forced code at any corner or
+in the ripple bench's mismatch samples, where the release's lowest VOUT lies 26.8, 1.6 and 52.5 mV below
+the settled value at tt, slow_cold and fast_hot (21.7 to 48.0 mV over the samples at tt; the plan's
+10 mV is not met, and at fast_hot the dip follows the high flag halving the forced code with the pass
+device off); the count pins follow the step-and-double and halving rules while the flags bench holds
+VOUT outside the band (`flag_steps`); the controller releases a forced code on its own at tt
+(28 changes); and the array code stays zero in the ripple window. The row `array_acts_tt` stays a listed
+miss, because a specified step stays inside the band by design. The drawn core on its own
+(`signoff/ldo_core.toml`) passes DRC and LVS with an area of 15,355 um2, and its input offset in closed
+loop lies within ±3.6 mV over 20 mismatch samples. Every unmet row and every part not built yet is
+listed with its reason in `signoff/pending`.
 
 ## Use
 
