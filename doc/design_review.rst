@@ -57,7 +57,7 @@ run that ``.ci/run`` made in a fresh clone.
      - Release took longer than the step and function benches, and a load leaving while the array is
        still on was never measured.
      - serious
-     - R = 4. Overshoot is taken after a down step 100 ns after each up step and after a long dwell at
+     - R was first 4, and is now 11 after the second round (row 21). Overshoot is taken after a down step 100 ns after each up step and after a long dwell at
        2 mA, and the worse is reported. The ripple window opens after the release.
      - ``step`` and ``ripple`` benches. Bench run times are in ``doc/throughput.rst``.
    * - 6
@@ -108,7 +108,8 @@ run that ``.ci/run`` made in a fresh clone.
        disturbance at fast_hot, where a code above the load halves and steps again.
      - serious
      - Each ripple run starts with OVERRIDE forcing code 28, above a 1 mA load at every corner, and
-       releases it at 200 ns. The window opens at 2 us, after the slowest release and five recovery
+       releases it at 150 ns. The window opens at 3.7 us, after the slowest release at 11 periods a
+       unit and five recovery
        time constants, and the highest code in the window is a row of the project's own
        (``ripple_code``, at most 0).
      - ``ripple`` bench at every corner and with mismatch.
