@@ -42,10 +42,10 @@ Bench CPU times
 ---------------
 
 Wall time of each run in the sign-off run that ``.ci/run`` made on 2026-12-22 in a fresh clone of
-commit 63eb950, with the drawn core's extraction in every bench (``signoff run
+commit 678be9e, with the drawn core's extraction in every bench (``signoff run
 signoff/hybrid_ldo.toml``, 8 runs at a time, one ngspice thread each, so wall time is close to CPU
-time), taken from each run folder's deck and log times. The whole ``.ci/run`` took 29.7 minutes and
-216 CPU minutes; ``signoff run signoff/ldo_core.toml`` added about 10 seconds.
+time), taken from each run folder's deck and log times. The whole ``.ci/run`` took 31.3 minutes and
+219 CPU minutes; ``signoff run signoff/ldo_core.toml`` took about 10 seconds of it.
 
 .. list-table::
    :header-rows: 1
@@ -56,54 +56,54 @@ time), taken from each run folder's deck and log times. The whole ``.ci/run`` to
      - All runs
    * - ripple (5.7 us: forced code 28, release at 11 periods a unit, 2 us window)
      - 8
-     - 613 s
-     - 4491 s
-   * - dcerr (2 x 300 ns)
+     - 545 s
+     - 4170 s
+   * - dcerr (2 x 300 ns, 0.5 ns step ceiling)
      - 30
-     - 89 s
-     - 2195 s
-   * - step (4.4 us)
-     - 3
-     - 563 s
-     - 1517 s
+     - 101 s
+     - 2471 s
    * - startup (6 us)
      - 3
-     - 486 s
-     - 1403 s
+     - 640 s
+     - 1814 s
+   * - step (4.4 us)
+     - 3
+     - 465 s
+     - 1214 s
    * - function (4 us)
      - 3
-     - 492 s
-     - 1361 s
+     - 406 s
+     - 1095 s
    * - stability (6 ac runs, each with its check)
      - 3
-     - 252 s
-     - 695 s
+     - 307 s
+     - 838 s
    * - step_short (1.1 us, five mismatch samples)
      - 5
-     - 100 s
-     - 491 s
+     - 120 s
+     - 579 s
    * - iq (controller as kit cells)
      - 1
-     - 330 s
-     - 330 s
+     - 389 s
+     - 389 s
    * - readback (1.4 us)
      - 1
-     - 123 s
-     - 123 s
-   * - flags (1.2 us)
-     - 1
-     - 115 s
-     - 115 s
+     - 148 s
+     - 148 s
    * - psrr
      - 3
-     - 40 s
-     - 113 s
+     - 56 s
+     - 150 s
+   * - flags (1.2 us)
+     - 1
+     - 121 s
+     - 121 s
    * - noise
      - 3
-     - 39 s
-     - 112 s
+     - 43 s
+     - 115 s
 
-The ripple runs are the longest, at about 10 minutes each under a full machine, against the 10 CPU
-minutes allowed for one transistor run; the release at one unit every 11 periods needs their 5.7 us.
-The whole run sits at the 30-minute aim with no room to spare. The dcerr runs now carry a 0.5 ns step
-ceiling, which the figures above do not include.
+The whole run is 1.3 minutes over the 30-minute aim. The start-up runs are the longest single
+transients, at up to 640 s under a full machine against the 10 CPU minutes allowed for one run, and
+the ripple runs, which need 5.7 us for the release at one unit every 11 periods, take the most time
+in all.

@@ -59,13 +59,12 @@ unit at a time.
 ## Results
 
 The figures below come from the sign-off run that `.ci/run` made on 2026-12-22 in a fresh clone of
-commit 63eb950 (`signoff run signoff/hybrid_ldo.toml`, corners tt, slow_cold and fast_hot, mismatch
-samples as the rows name them). In every bench of the regulator the core (OTA, buffer and pass device)
-is its extracted layout, which the report shows by leaving ldo_core out of the cells simulated from
-their SPICE netlists; every other block is its schematic netlist with estimated wire loads. Magic
-extracts capacitance only. The Python model is not built yet. Three rows failed in that run for
-reasons of the benches, not the circuit, and were rerun with `signoff sim` after the fix, as the table
-says.
+commit 678be9e with an empty HOME (`signoff run signoff/hybrid_ldo.toml`, corners tt, slow_cold and
+fast_hot, mismatch samples as the rows name them; verdict SIGNOFF OPEN, every failure on the pending
+list). In every bench of the regulator the core (OTA, buffer and pass device) is its extracted layout,
+which the report shows by leaving ldo_core out of the cells simulated from their SPICE netlists; every
+other block is its schematic netlist with estimated wire loads. Magic extracts capacitance only. The
+Python model is not built yet.
 
 | Row | Limit | Worst figure | Where | Netlist, run |
 |---|---|---|---|---|
@@ -73,15 +72,15 @@ says.
 | settled VOUT error, every corner | within ±30 mV | -6.4 mV | slow_cold | extracted core, CI |
 | droop, 0.2 to 2 mA, 1 ns edges, four clock phases | at most 180 mV | 59.9 mV | slow_cold | extracted core, CI |
 | overshoot, 2 to 0.2 mA, settled and 100 ns after the up step | at most 180 mV | 60.5 mV | slow_cold | extracted core, CI |
-| ripple, 2 us at 1 mA after a forced code is released | at most 3 mVpp | 0.020 mVpp | fast_hot | extracted core, CI (the row failed there on a unit check of its tiny figure; `as_printed` added) |
-| ripple, fixed-seed mismatch, 5 samples | at most 3 mVpp | 0.012 mVpp | tt | extracted core, CI, as above |
+| ripple, 2 us at 1 mA after a forced code is released | at most 3 mVpp | 0.020 mVpp | fast_hot | extracted core, CI |
+| ripple, fixed-seed mismatch, 5 samples | at most 3 mVpp | 0.012 mVpp | tt | extracted core, CI |
 | output noise, 10 Hz to 100 kHz, 1 mA, .noise estimate | at most 80 uVrms | 61.3 uVrms | fast_hot | extracted core, CI |
-| untrimmed DC error, 0.2 and 2 mA, 1.1 and 1.32 V, 5 samples | within ±30 mV | -2.5 mV | slow_cold, 1.32 V | extracted core; one sample stopped with a timestep too small in CI, all ten values from `signoff sim ... dcerr --corner slow_cold --at vdd=1.32` after a 0.5 ns step ceiling |
+| untrimmed DC error, 0.2 and 2 mA, 1.1 and 1.32 V, 5 samples | within ±30 mV | -8.4 mV | slow_cold, 1.1 V, sample 3 | extracted core, CI |
 | PSRR at 10 kHz, 1 mA, VIN 1.1 V | at least 30 dB | 31.2 dB | slow_cold | extracted core, CI |
 | phase margin, 0.2 to 2 mA, code 0 and release-start code | at least 45 deg | 50.9 deg | fast_hot, 2 mA | extracted core, CI |
 | quiescent current, clock running, controller as kit cells | at most 250 uA | 224.1 uA | tt | extracted core, CI |
 | start-up from a 1 us VIN ramp | at most 5 us | 0.70 us | fast_hot | extracted core, CI |
-| forced-code read-back on pins and array gates | 0 errors | 0 | tt | extracted core, `signoff sim ... readback --corner tt` after the release window was fitted to 11 cycles a unit (1 error in CI) |
+| forced-code read-back on pins and array gates | 0 errors | 0 | tt | extracted core, CI |
 | low flag trip, minus 0.84 V | within ±10 mV | +1.9 mV | tt | extracted core, CI |
 | high flag trip, minus 0.96 V | within ±10 mV | +5.3 mV | tt | extracted core, CI |
 | droop, stretch | at most 120 mV | 59.9 mV | slow_cold | extracted core, CI |
