@@ -54,7 +54,8 @@ exactly. The benches are:
    * - array_unit, array_bias
      - ``array_unit_tt``
 
-The figures come from the design as it stands, with the OTA's mid-band resistor at 25 kOhm and the
+Every bench here simulates the schematic netlists with their estimated wire loads, the core included;
+the drawn core's extraction is judged in the regulator's benches. The figures come from the design as it stands, with the OTA's mid-band resistor at 25 kOhm and the
 comparator's preamplifier. Every figure below comes from one run of ``make crossings`` (the four crossings) and one of
 ``make crossings CROSSINGS="tt slow_cold fast_hot"`` (the first three columns), each named by its
 bench and column. Figures outside their budget, or where a block stops working, are marked (miss).

@@ -139,7 +139,9 @@ After the first whole regulator was simulated at every corner, the plan was revi
 by a reviewer who had no part in the revision and who was given the specification, the revised plan and
 the measured figures. Rows 16 to 23 are that round's cases, in the order of the plan's own table. Figures
 named "design deck" come from a deck of the analog loop alone that is not kept in the repository; the
-others name their bench and corner.
+others name their bench and corner. Block benches (``benches/blocks``) and design decks simulate the
+schematic netlists; a regulator figure says "extracted core" where the drawn core was simulated and
+"schematic core" where it was not.
 
 .. list-table::
    :header-rows: 1

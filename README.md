@@ -51,7 +51,7 @@ unit at a time.
 | pass_pmos | xschem | 100u/0.13u in 20 fingers |
 | ladder | xschem | compensated rppd divider, fb at 1/3 (23 kOhm at the tap) and a separate threshold string for 0.84 and 0.96 V |
 | cmp_sa | xschem | static PMOS preamplifier before a PMOS-input StrongARM and SR latch |
-| array_unit, array_bias | xschem | PMOS unit and driver; the drivers' low level comes from a replica unit, about 40 uA a unit at every corner |
+| array_unit, array_bias | xschem | PMOS unit and driver; the drivers' low level comes from a replica unit, 36 to 44 uA a unit over the corners (array_unit block benches, schematic) |
 | bias, clk_buf, cap_out | xschem | constant-gm reference with start-up, clock inverter chain, 199 pF of cap_cmim |
 | pmos_array, ldo_analog, hybrid_ldo | SPICE | the levels above the leaves |
 | ldo_ctrl | SystemVerilog | step, wait, halve, hold and release (one unit every 11 cycles), override with clamp |
