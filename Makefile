@@ -60,11 +60,17 @@ build/blocks/.spiceinit:
 
 BLOCK_BENCHES := $(filter-out benches/blocks/ctrl_%,$(wildcard benches/blocks/*.sp))
 
-# every block bench once, outside CI; logs in build/blocks
-blocks: $(LEAVES:%=build/xschem/sub/%.spice) build/blocks/.spiceinit ctrl
+# every block bench once, outside CI; logs in build/blocks. A deck named *_tt is also
+# written at slow_cold and fast_hot by scripts/corner_deck.py and run from build/blocks
+blocks: $(LEAVES:%=build/xschem/sub/%.spice) build/blocks/.spiceinit ctrl scripts/corner_deck.py
+	@rm -f build/blocks/*.sp
 	@for deck in $(BLOCK_BENCHES); do \
+	  name=$$(basename $$deck .sp); cp $$deck build/blocks/$$name.sp; \
+	  case $$name in *_tt) for corner in slow_cold fast_hot; do \
+	    python3 scripts/corner_deck.py $$deck $$corner build/blocks/$${name%_tt}_$$corner.sp || exit 1; done;; esac; done
+	@for deck in build/blocks/*.sp; do \
 	  name=$$(basename $$deck .sp); echo "== $$name"; \
-	  (cd benches/blocks && SPICE_USERINIT_DIR=$(abspath build/blocks) ngspice -b $$name.sp > $(abspath build/blocks)/$$name.log 2>&1) \
+	  (cd build/blocks && SPICE_USERINIT_DIR=$(abspath build/blocks) ngspice -b $$name.sp > $$name.log 2>&1) \
 	    || echo "$$name failed, see build/blocks/$$name.log"; \
 	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$name.log || true; done
 

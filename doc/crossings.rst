@@ -37,8 +37,8 @@ pairings, so each block's shortest bench is run at four crossings as well:
 ``make crossings`` writes each deck from the block's tt deck with ``scripts/corner_deck.py``, which
 replaces the model sections, ``.temp`` and the supply parameter, and runs it once. Decks and logs are
 placed in ``build/crossings``. ``make crossings CROSSINGS="tt slow_cold fast_hot"`` runs the same
-benches at the sign-off corners, and those decks reproduce the committed corner decks' figures
-exactly. The benches are:
+benches at the sign-off corners, with the same decks that ``make blocks`` writes for slow_cold and
+fast_hot. The benches are:
 
 .. list-table::
    :header-rows: 1

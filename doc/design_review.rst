@@ -166,7 +166,7 @@ schematic netlists; a regulator figure says "extracted core" where the drawn cor
      - A shunt loop (M3 to M7) senses the pass gate and returns current to it; the input device carries
        the returned current too, plus a standing current, so its gm rises with the loop
        (``doc/notes/buffer-shunt-loop.md``).
-     - ``benches/blocks/buf_sf_*`` and ``make crossings``: gate pole 14.5 to 61 times the crossover at
+     - ``buf_sf`` block benches (``make blocks``) and ``make crossings``: gate pole 14.5 to 61 times the crossover at
        0.2, 1 and 2 mA at every corner and crossing, gate reaching 0.187 V at slow_cold and within
        8.6 mV of VIN at fast_hot.
    * - 18
@@ -215,5 +215,5 @@ schematic netlists; a regulator figure says "extracted core" where the drawn cor
      - serious
      - The drivers' low level comes from a replica unit fed from a reference current set by VIN minus
        VBP across an rppd resistor (``array_bias``).
-     - ``benches/blocks/array_unit_*``: 36.3, 39.9 and 44.1 uA at slow_cold, tt and fast_hot against
+     - ``array_unit`` block benches (``make blocks``): 36.3, 39.9 and 44.1 uA at slow_cold, tt and fast_hot against
        41.0, 67.3 and 106.0 uA before.

@@ -120,7 +120,7 @@ that the locked limits name, and holds each figure to the specification. Its las
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which also lists every part of the specification that is not built yet.
 
-Other targets: `make blocks` runs every block bench of `benches/blocks` once at its own corner, with
+Other targets: `make blocks` runs every block bench of `benches/blocks` once, and each `*_tt` deck also at slow_cold and fast_hot through `scripts/corner_deck.py`, with
 logs in `build/blocks`; `make crossings` runs each block's shortest bench at the corner crossings
 that the sign-off corners leave out (`doc/crossings.rst`); `make ctrl` builds the controller's co-simulation and gate-level views;
 `make layout` draws the analog loop's core in Magic (`doc/ldo_core_layout.md`), and
