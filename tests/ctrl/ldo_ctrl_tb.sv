@@ -4,6 +4,7 @@ module ldo_ctrl_tb;
 
   localparam int D = 8;
   localparam int R = 11;
+  localparam int P = 5;
 
   `include "ldo_ctrl_dut.svh"
 
@@ -129,6 +130,45 @@ module ldo_ctrl_tb;
       failed++;
       $display("FAIL gating after override: %0d edges", gated_edges - edges_before);
     end
+
+    // a held code released into the high flag steps one unit every P samples
+    override = 1'b1;
+    code_in  = 7'd28;
+    cycle(100);
+    override   = 1'b0;
+    flag_hi_in = 1'b1;
+    for (int n = 0; n < 28 * P + 5; n++) begin
+      cycle();
+      expected = 27 - n / P;
+      if (expected < 0) expected = 0;
+      check($sformatf("unit step from held 28, sample %0d", n), expected);
+    end
+    flag_hi_in = 1'b0;
+    settle();
+
+    // after the hold has run out a high flag steps units, within it the code still halves
+    flag_lo_in = 1'b1;
+    cycle(5);
+    check("climbed", 28);
+    flag_lo_in = 1'b0;
+    cycle(D + 1);
+    check("first release", 27);
+    flag_hi_in = 1'b1;
+    for (int n = 0; n < 2 * P + 1; n++) begin
+      cycle();
+      check($sformatf("unit step after release, sample %0d", n), 26 - n / P);
+    end
+    flag_hi_in = 1'b0;
+    flag_lo_in = 1'b1;
+    cycle();
+    check("step-up from 24", 28);
+    flag_lo_in = 1'b0;
+    cycle(D - 1);
+    flag_hi_in = 1'b1;
+    cycle();
+    check("halving within the hold", 14);
+    flag_hi_in = 1'b0;
+    settle();
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
