@@ -1,4 +1,5 @@
-"""Seeded random replay of the controller RTL in Icarus against Controller, printed as 'failures = N'."""
+"""Seeded random and directed replay of the controller RTL in Icarus against Controller and the plan's
+closed forms, printed as 'failures = N'."""
 
 import argparse
 import os
@@ -8,7 +9,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .controller import CODE_IN_MAX, CODE_MAX, ROOT, Controller
+from .controller import CODE_IN_MAX, CODE_MAX, PARAMETERS, ROOT, RTL, Controller, ctrl_params
+
+# the parameters that the plan fixes, held here so that a changed RTL default is a failure
+PINNED = {"S0": 4, "SMAX": 16, "D": 8, "R": 11, "W": 1, "P": 5}
 
 SEEDS = (11, 23, 37, 41)
 CYCLES = 5000
@@ -51,7 +55,7 @@ def stimulus(seed, cycles):
         elif kind == "low":
             rows += [(1, 1, 0, 0, stray)] * rng.randint(1, 14)
         elif kind == "high":
-            rows += [(1, 0, 1, 0, stray)] * rng.randint(1, 8)
+            rows += [(1, 0, 1, 0, stray)] * rng.choice([rng.randint(1, 8), rng.randint(10, 60)])
         elif kind == "chatter":
             for _ in range(rng.randint(2, 8)):
                 flags = rng.choice([(1, 0), (0, 1), (0, 0)])
@@ -70,6 +74,83 @@ def stimulus(seed, cycles):
                 rows.append((0, rng.random() < 0.3, rng.random() < 0.2, rng.random() < 0.2, stray))
 
     return [tuple(int(value) for value in row) for row in rows[:cycles]]
+
+
+# directed sequences, each checked against the plan's closed forms
+
+def unit_steps(start, count, pace):
+    """Codes under a high flag after a hold: one unit at the first sample, then one every pace samples."""
+    return [max(start - 1 - index // pace, 0) for index in range(count)]
+
+
+def halvings(start, count, wait, waiting):
+    """Codes under a high flag after step-ups: halved once the wait has run out, then every wait + 1
+    samples; waiting is the part of the wait still left from the last step-up."""
+    codes = []
+    for index in range(count):
+        done = 0 if index < waiting else (index - waiting) // (wait + 1) + 1
+        codes.append(start >> done)
+    return codes
+
+
+def directed(params=PINNED):
+    """[(name, rows, expected)], expected holding the plan's code for each row or None where unchecked."""
+    s0, d, w, p = params["S0"], params["D"], params["W"], params["P"]
+    quiet, low, high = (1, 0, 0, 0, 0), (1, 1, 0, 0, 0), (1, 0, 1, 0, 0)
+    # two cycles of reset and two more while the synchroniser releases
+    start = [(0, 0, 0, 0, 0)] * 2 + [quiet] * 2
+    climbed = [s0, s0, 3 * s0, 3 * s0, 7 * s0]
+    cases = []
+
+    for code_in in (28, 7, 100):
+        forced = min(code_in, CODE_MAX)
+        count = forced * p + 10
+        rows = start + [(1, 0, 0, 1, code_in)] * 100 + [high] * count + [quiet] * (d + 4)
+        expected = [0] * 4 + [forced] * 100 + unit_steps(forced, count, p) + [0] * (d + 4)
+        cases.append((f"override {code_in} held, released into the high flag", rows, expected))
+
+    rows = start + [low] * 5 + [high] * 12
+    expected = [0] * 4 + climbed + halvings(climbed[-1], 12, w, w)
+    cases.append(("high flag right after step-ups", rows, expected))
+
+    gap = d - 2
+    rows = start + [low] * 5 + [quiet] * gap + [high] * 12
+    expected = [0] * 4 + climbed + [climbed[-1]] * gap + halvings(climbed[-1], 12, w, 0)
+    cases.append(("high flag within the hold after step-ups", rows, expected))
+
+    top = climbed[-1]
+    count = (top - 1) * p + 10
+    rows = start + [low] * 5 + [quiet] * (d + 3) + [high] * count
+    expected = [0] * 4 + climbed + [top] * d + [top - 1] * 3 + unit_steps(top - 1, count, p)
+    cases.append(("high flag after the hold has run out", rows, expected))
+
+    # a gap in the flag shorter than the pace keeps the steps P apart
+    rows = start + [low] * 5 + [quiet] * (d + 1) + [high] + [quiet] * (p - 3) + [high] * (2 * p + 1)
+    steps = unit_steps(top - 1, 3 * p - 1, p)
+    expected = [0] * 4 + climbed + [top] * d + [top - 1] + steps
+    cases.append(("a short gap in the high flag after the hold", rows, expected))
+
+    # a step-up after the release has begun sets halving again
+    rows = start + [low] + [quiet] * (d + 1) + [low] + [high] * 6
+    expected = [0] * 4 + [s0] + [s0] * d + [s0 - 1] + [2 * s0 - 1] + halvings(2 * s0 - 1, 6, w, w)
+    cases.append(("high flag after a step-up from a released code", rows, expected))
+
+    for name, rows, expected in cases:
+        if len(rows) != len(expected):
+            raise BenchError(f"directed sequence '{name}': {len(rows)} rows for {len(expected)} codes")
+    return cases
+
+
+def plan_failures(name, expected, responses):
+    """Rows whose COUNT departs from the plan's code, as (name, row, simulated, expected)."""
+    return [(name, row, response[0], want) for row, (want, response) in enumerate(zip(expected, responses))
+            if want is not None and response[0] != want]
+
+
+def pinned_failures(path=RTL, pinned=PINNED):
+    """Parameters whose RTL default departs from the pinned value, as (name, RTL, pinned)."""
+    found = ctrl_params(path)
+    return [(name, found[name], pinned[name]) for name in PARAMETERS if found[name] != pinned[name]]
 
 
 def read_stimulus(path):
@@ -180,27 +261,43 @@ def main(argv=None):
     try:
         args.folder.mkdir(parents=True, exist_ok=True)
         sequences = {seed: stimulus(seed, args.cycles) for seed in args.seeds}
+        cases = directed()
+        sequences["directed"] = [row for _, rows, _ in cases for row in rows]
         paths = []
         for seed, rows in sequences.items():
-            paths.append(args.folder / f"logic_seed{seed}.stim")
+            name = "logic_directed.stim" if seed == "directed" else f"logic_seed{seed}.stim"
+            paths.append(args.folder / name)
             write_stimulus(paths[-1], rows)
 
         response_paths = simulate(args.folder, paths)
 
-        controller = Controller.from_rtl()
-        failures, cycles, closed = [], 0, 0
+        failures, cycles, closed, responses = [], {}, 0, {}
+        controller = Controller.from_params(PINNED)
         for (seed, rows), path in zip(sequences.items(), response_paths):
-            mismatches, seed_closed = compare(rows, read_response(path, len(rows)), controller)
-            failures += [(seed, *mismatch) for mismatch in mismatches]
-            cycles += len(rows)
+            responses[seed] = read_response(path, len(rows))
+            mismatches, seed_closed = compare(rows, responses[seed], controller)
+            failures += [f"seed {seed} cycle {cycle}: {output} {shown(got, output)}, model {shown(want, output)}"
+                         for cycle, output, got, want in mismatches]
+            cycles[seed] = len(rows)
             closed += seed_closed
+
+        checked, first = 0, 0
+        for name, rows, expected in cases:
+            found = plan_failures(name, expected, responses["directed"][first:first + len(rows)])
+            failures += [f"{name}, row {row}: COUNT {shown(got, 'COUNT')}, plan {want}" for name, row, got, want in found]
+            checked += sum(want is not None for want in expected)
+            first += len(rows)
+
+        failures += [f"parameter {name}: RTL {value}, pinned {pinned}" for name, value, pinned in pinned_failures()]
     except (BenchError, OSError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    for seed, cycle, output, got, want in failures[:SHOWN]:
-        print(f"seed {seed} cycle {cycle}: {output} {shown(got, output)}, model {shown(want, output)}")
-    print(f"logic_cycles = {cycles}")
+    for line in failures[:SHOWN]:
+        print(line)
+    print(f"logic_cycles = {sum(count for seed, count in cycles.items() if seed != 'directed')}")
+    print(f"directed_cycles = {cycles['directed']}")
+    print(f"directed_codes_checked = {checked}")
     print(f"gate_closed_cycles = {closed}")
     print(f"failures = {len(failures)}")
     return 0

@@ -3,19 +3,18 @@ from pathlib import Path
 import pytest
 
 from ermquietrail import logic, reset
-from ermquietrail.controller import Controller
+from ermquietrail.controller import RTL, Controller
 
 CASES = Path(__file__).resolve().parent / "cases"
 STIMULUS = CASES / "logic_short.stim"
 RESPONSE = CASES / "logic_short.out"
 
 
-
 def compared(response_lines, tmp_path):
     path = tmp_path / "response.out"
     path.write_text("\n".join(response_lines) + "\n")
     rows = logic.read_stimulus(STIMULUS)
-    mismatches, _ = logic.compare(rows, logic.read_response(path, len(rows)), Controller.from_rtl())
+    mismatches, _ = logic.compare(rows, logic.read_response(path, len(rows)), Controller.from_params(logic.PINNED))
     return mismatches
 
 
@@ -78,6 +77,72 @@ def test_garbled_response_fails(tmp_path):
     lines[7] = "0c 0fff 1 0 1"
     with pytest.raises(logic.BenchError, match="unreadable line"):
         compared(lines, tmp_path)
+
+
+def test_unit_steps_known_answer():
+    assert logic.unit_steps(28, 12, 5) == [27] * 5 + [26] * 5 + [25] * 2
+    assert logic.unit_steps(2, 12, 5) == [1] * 5 + [0] * 7
+
+
+def test_halvings_known_answer():
+    assert logic.halvings(28, 10, 1, 1) == [28, 14, 14, 7, 7, 3, 3, 1, 1, 0]
+    assert logic.halvings(28, 4, 1, 0) == [14, 14, 7, 7]
+
+
+def test_directed_sequences_carry_the_plans_codes():
+    cases = {name: (rows, expected) for name, rows, expected in logic.directed()}
+    rows, expected = cases["override 28 held, released into the high flag"]
+    assert rows[104] == (1, 0, 1, 0, 0) and expected[103:115] == [28] + [27] * 5 + [26] * 5 + [25]
+    rows, expected = cases["high flag right after step-ups"]
+    assert expected[4:] == [4, 4, 12, 12, 28, 28, 14, 14, 7, 7, 3, 3, 1, 1, 0, 0, 0]
+    rows, expected = cases["high flag after the hold has run out"]
+    first_high = rows.index((1, 0, 1, 0, 0))
+    assert expected[first_high - 1:first_high + 7] == [27, 26, 26, 26, 26, 26, 25, 25]
+
+
+def directed_responses(codes):
+    return [(code, None, 0, 0, 0) for code in codes]
+
+
+def test_plan_check_catches_halving_after_a_hold():
+    name, rows, expected = logic.directed()[0]
+    halved = list(expected)
+    halved[104:110] = [14, 14, 7, 7, 3, 3]
+    found = logic.plan_failures(name, expected, directed_responses(halved))
+    assert [row for _, row, _, _ in found] == list(range(104, 110))
+    assert found[0] == (name, 104, 14, 27)
+
+
+def test_plan_check_catches_unit_steps_after_step_ups():
+    name, rows, expected = next(case for case in logic.directed() if case[0] == "high flag right after step-ups")
+    stepped = list(expected)
+    stepped[10:13] = [27, 27, 27]
+    found = logic.plan_failures(name, expected, directed_responses(stepped))
+    assert found == [(name, 10, 27, 14), (name, 11, 27, 14), (name, 12, 27, 7)]
+
+
+def test_plan_check_counts_an_unknown_code():
+    name, rows, expected = logic.directed()[0]
+    codes = list(expected)
+    codes[5] = None
+    assert logic.plan_failures(name, expected, directed_responses(codes)) == [(name, 5, None, 28)]
+
+
+def test_pinned_parameters_match_the_rtl():
+    assert logic.pinned_failures() == []
+
+
+def test_changed_rtl_default_is_a_failure(tmp_path):
+    path = tmp_path / "ldo_ctrl.sv"
+    path.write_text(RTL.read_text().replace("parameter int P    = 5", "parameter int P    = 4"))
+    assert logic.pinned_failures(path) == [("P", 4, 5)]
+
+
+def test_rtl_without_pace_parameter_fails(tmp_path):
+    path = tmp_path / "ldo_ctrl.sv"
+    path.write_text(RTL.read_text().replace("    parameter int P    = 5\n", "").replace("W    = 1,", "W    = 1"))
+    with pytest.raises(ValueError, match="no default for P"):
+        logic.pinned_failures(path)
 
 
 def test_stimulus_is_fixed_by_its_seed():
