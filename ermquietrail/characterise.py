@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from .controller import ctrl_params
+from .controller import PARAMETERS, ctrl_params
 from .model import Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -279,7 +279,7 @@ def characterise(folder, header, netlist, supply):
         unit_vout=[float(value) for value in unit[:, 0]],
         unit_current=[float(value) for value in unit[:, 1]],
         unit_delay=unit_delay,
-        controller={"s0": rules["S0"], "smax": rules["SMAX"], "d": rules["D"], "r": rules["R"], "w": rules["W"]},
+        controller={name.lower(): value for name, value in rules.items() if name in PARAMETERS},
     )
     parameters.check()
     return parameters, fits

@@ -13,7 +13,7 @@ import json
 from collections import deque
 from dataclasses import asdict, dataclass, field
 
-from .controller import Controller
+from .controller import PARAMETERS, Controller
 
 
 class ModelError(ValueError):
@@ -105,9 +105,9 @@ class Parameters:
                 raise ModelError(f"parameter {name} must be three positive numbers, not {tap!r}")
         if not self.threshold_low < self.threshold_high:
             raise ModelError("the low threshold must lie below the high threshold")
-        for name in ("s0", "smax", "d", "r", "w"):
-            if name not in self.controller:
-                raise ModelError(f"controller parameter {name} is missing")
+        for name in PARAMETERS:
+            if name.lower() not in self.controller:
+                raise ModelError(f"controller parameter {name.lower()} is missing")
 
     def save(self, path):
         with open(path, "w") as stream:
@@ -178,7 +178,8 @@ class Divider:
 class Regulator:
     """The hybrid regulator at one corner; load(t) gives the load current in amperes."""
 
-    def __init__(self, parameters, offsets=None, seed=1, step=0.1e-9, array=True, release=None):
+    def __init__(self, parameters, offsets=None, seed=1, step=0.1e-9, array=True, release=None,
+                 halve_after_hold=False):
         parameters.check()
         self.p = parameters
         self.offsets = offsets or Offsets()
@@ -188,7 +189,8 @@ class Regulator:
         rules = dict(parameters.controller)
         if release is not None:
             rules["r"] = release
-        self.controller = Controller(rules["s0"], rules["smax"], rules["d"], rules["r"], rules["w"])
+        self.controller = Controller.from_params({name: rules[name.lower()] for name in PARAMETERS},
+                                                 halve_after_hold=halve_after_hold)
         self.ota_error = Table(parameters.ota_x, parameters.ota_error)
         self.pass_high = Table(parameters.pass_x, parameters.pass_current_high)
         self.pass_low = Table(parameters.pass_x, parameters.pass_current_low)

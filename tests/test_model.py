@@ -22,7 +22,7 @@ def parameters(**changes):
         tap_high=[0.3 / 0.96, 0.3 / 0.96, 1e12], ladder_conductance=0.0,
         comparator_noise=0.0, comparator_delay=0.5e-9, comparator_tau=1e-12, c_out=200e-12,
         unit_vout=[0.7, 1.0], unit_current=[40e-6, 40e-6], unit_delay=0.5e-9,
-        controller={"s0": 4, "smax": 16, "d": 8, "r": 11, "w": 1},
+        controller={"s0": 4, "smax": 16, "d": 8, "r": 11, "w": 1, "p": 5},
     )
     values.update(changes)
     return Parameters(**values)
@@ -202,3 +202,80 @@ def test_parameters_survive_a_save_and_load(tmp_path):
     corner = parameters()
     corner.save(tmp_path / "parameters.json")
     assert Parameters.load(tmp_path / "parameters.json") == corner
+
+
+def release_trace(dips, flagged=(), zero_at=1.1e-6, stop=3e-6):
+    """A trace on a 1 ns grid: 0.9 V with triangular dips [(time, depth)], code 28 until zero_at,
+    and the low flag set over the given (start, stop) spans."""
+    from ermquietrail.model import Trace
+
+    trace = Trace()
+    for index in range(int(round(stop / 1e-9)) + 1):
+        t = index * 1e-9
+        vout = 0.9 - sum(max(0.0, depth * (1 - abs(t - at) / 20e-9)) for at, depth in dips)
+        trace.time.append(t)
+        trace.vout.append(vout)
+        trace.code.append(28 if t < zero_at else 0)
+        trace.flag_low.append(any(start <= t < end for start, end in flagged))
+    return trace
+
+
+@pytest.mark.parametrize("dips", [[(1.2e-6, 20e-3), (1.5e-6, 10e-3)], [(1.2e-6, 10e-3), (1.5e-6, 20e-3)]])
+def test_release_figures_take_the_deepest_dip_in_either_order(dips):
+    from ermquietrail import modelrelease
+
+    found = modelrelease.figures(release_trace(dips), 1e-6, 10e-9, 2e-9, 0.84)
+    assert found["dip_mv"] == pytest.approx(20.0, abs=0.01)
+    assert found["margin_mv"] == pytest.approx(40.0, abs=0.01)
+    assert found["zero_us"] == pytest.approx(0.1, abs=1e-3)
+    assert found["held_v"] == pytest.approx(0.9) and found["held_drift_mv"] == pytest.approx(0.0)
+
+
+def test_release_figures_count_low_flag_samples_after_the_hold_only():
+    from ermquietrail import modelrelease
+
+    # samples fall 1 ns after the rising edges at 2 ns + 10 ns k: 1203, 1213 and 1223 ns
+    trace = release_trace([], flagged=[(0.5e-6, 0.6e-6), (1.2e-6, 1.23e-6)])
+    assert modelrelease.figures(trace, 1e-6, 10e-9, 2e-9, 0.84)["low_flags"] == 3
+
+
+def test_release_figures_refuse_a_code_left_above_zero():
+    from ermquietrail import modelrelease
+
+    with pytest.raises(ModelError, match="not zero"):
+        modelrelease.figures(release_trace([], zero_at=5e-6), 1e-6, 10e-9, 2e-9, 0.84)
+
+
+def test_release_figures_refuse_a_short_trace():
+    from ermquietrail import modelrelease
+
+    with pytest.raises(ModelError, match="too soon"):
+        modelrelease.figures(release_trace([], stop=1.3e-6), 1e-6, 10e-9, 2e-9, 0.84)
+
+
+def test_load_units_scale_with_the_unit_current():
+    from ermquietrail import modelrelease
+
+    assert modelrelease.load_units(parameters(unit_current=[50e-6, 50e-6])) == 30
+    assert modelrelease.load_units(parameters(unit_current=[25e-6, 25e-6])) == 60
+
+
+def test_held_code_releases_by_units_and_the_earlier_rule_halves():
+    # 40 units of 40 uA against 1 mA cut the pass device off and lift VOUT past the high threshold
+    codes = {}
+    for halving in (False, True):
+        trace = Regulator(parameters(), halve_after_hold=halving).run(
+            lambda t: 1e-3, 1.04e-6, forced=lambda t: 40 if t < 1e-6 else None)
+        assert max(trace.vout) > 0.96
+        codes[halving] = [code for t, code in zip(trace.time, trace.code) if t >= 1e-6]
+    assert sorted(set(codes[False])) == [39, 40]
+    assert 20 in codes[True] and 39 not in codes[True]
+
+
+def test_release_table_refuses_a_garbled_parameter_file(tmp_path):
+    from ermquietrail import modelrelease
+
+    garbled = tmp_path / "parameters.json"
+    garbled.write_text('{"reference": 0.3,')
+    assert modelrelease.main([f"tt={garbled}"]) == 1
+    assert modelrelease.main([]) == 2
