@@ -1,4 +1,5 @@
-"""Icarus reset test of the controller on the RTL and on the synthesised netlist, printed as 'unknown_outputs = N'."""
+"""Icarus reset test of the controller on the RTL, the synthesised and the routed netlist, printed as
+'unknown_outputs = N'."""
 
 import argparse
 import os
@@ -13,7 +14,8 @@ BENCH = "tests/ctrl/ldo_ctrl_reset_tb.sv"
 TOP = "ldo_ctrl_reset_tb"
 RTL = ["rtl/ldo_ctrl.sv", "rtl/ldo_ctrl_clock_gate.sv"]
 NETLIST = "build/ctrl/ldo_ctrl_syn.v"
-WINDOWS = 4
+ROUTED = "build/flow/results/ihp-sg13g2/ldo_ctrl/base/6_final.v"
+WINDOWS = 5
 
 PORT = re.compile(r"\s*(input|output)\s+\\?(\w+)(?:\[(\d+)\])?\s*;")
 SUMMARY = re.compile(r"^(\d+) windows, (\d+) unknown outputs$", re.M)
@@ -60,6 +62,18 @@ def gate_view(netlist, path):
     return path
 
 
+def routed_view(netlist, sources):
+    """The flow's final netlist, which has the RTL's vector ports, if it is newer than every source."""
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: no routed netlist (make flow)")
+    stale = [source.name for source in sources if source.stat().st_mtime > netlist.stat().st_mtime]
+    if stale:
+        raise BenchError(f"{netlist}: older than {', '.join(stale)} (make flow)")
+    if not re.search(r"^module ldo_ctrl\s*\(", netlist.read_text(), re.M):
+        raise BenchError(f"{netlist}: no module ldo_ctrl")
+    return netlist
+
+
 def run_view(name, sources, folder, root=ROOT):
     binary = folder / f"{TOP}_{name}.vvp"
     sources = [*map(str, sources), str(root / BENCH)]
@@ -81,20 +95,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ermquietrail.reset")
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/logic")))
     parser.add_argument("--netlist", type=Path, default=ROOT / NETLIST)
+    parser.add_argument("--routed", type=Path, default=ROOT / ROUTED)
     args = parser.parse_args(argv)
 
     try:
         args.folder.mkdir(parents=True, exist_ok=True)
-        rtl = run_view("rtl", [ROOT / source for source in RTL], args.folder)
+        sources = [ROOT / source for source in RTL]
+        rtl = run_view("rtl", sources, args.folder)
         gate = run_view("gate", [gate_view(args.netlist, args.folder / "ldo_ctrl_gate.v"), *cell_models()],
                         args.folder)
+        routed = run_view("routed", [routed_view(args.routed, sources), *cell_models()], args.folder)
     except (BenchError, OSError) as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1
 
     print(f"unknown_outputs_rtl = {rtl}")
     print(f"unknown_outputs_gate = {gate}")
-    print(f"unknown_outputs = {rtl + gate}")
+    print(f"unknown_outputs_routed = {routed}")
+    print(f"unknown_outputs = {rtl + gate + routed}")
     return 0
 
 

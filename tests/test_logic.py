@@ -170,3 +170,32 @@ def test_simulator_failure_prints_no_figure(tmp_path, capsys, monkeypatch):
 def test_reset_without_netlist_fails(tmp_path, capsys):
     assert reset.main(["--folder", str(tmp_path), "--netlist", str(tmp_path / "absent.v")]) == 1
     assert "unknown_outputs" not in capsys.readouterr().out
+
+
+def test_reset_without_routed_netlist_fails(tmp_path, capsys):
+    assert reset.main(["--folder", str(tmp_path), "--routed", str(tmp_path / "absent.v")]) == 1
+    captured = capsys.readouterr()
+    assert "no routed netlist" in captured.err
+    assert "unknown_outputs" not in captured.out
+
+
+def test_routed_netlist_older_than_the_rtl_fails(tmp_path):
+    import os
+
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text("module ldo_ctrl (CLK);\nendmodule\n")
+    source = tmp_path / "ldo_ctrl.sv"
+    source.write_text("module ldo_ctrl;\nendmodule\n")
+    os.utime(netlist, (1_000_000, 1_000_000))
+    with pytest.raises(logic.BenchError, match="older than ldo_ctrl.sv"):
+        reset.routed_view(netlist, [source])
+    os.utime(netlist, None)
+    os.utime(source, (1_000_000, 1_000_000))
+    assert reset.routed_view(netlist, [source]) == netlist
+
+
+def test_routed_netlist_without_the_module_fails(tmp_path):
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text("module other (CLK);\nendmodule\n")
+    with pytest.raises(logic.BenchError, match="no module ldo_ctrl"):
+        reset.routed_view(netlist, [])

@@ -95,6 +95,24 @@ module ldo_ctrl_reset_tb;
     #2 rst_n = 1'b1;
     watch("short pulse");
 
+    // a held code released into the high flag, reset while it steps down by units
+    toggling   = 1'b0;
+    flag_lo_in = 1'b0;
+    flag_hi_in = 1'b0;
+    override   = 1'b1;
+    code_in    = 7'd28;
+    cycle(20);
+    override   = 1'b0;
+    flag_hi_in = 1'b1;
+    cycle(7);
+    require("unit steps before the reset", count == 7'd26);
+    @(negedge clk);
+    #2 rst_n = 1'b0;
+    cycle(2);
+    rst_n    = 1'b1;
+    toggling = 1'b1;
+    watch("unit steps");
+
     $display("%0d windows, %0d unknown outputs", windows, total);
     $finish;
   end
