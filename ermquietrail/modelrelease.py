@@ -18,6 +18,7 @@ FORCED_CODE = 28
 # the other forced code is this many times the load's unit count
 LOAD_RATIO = 1.5
 RULES = {"halving": True, "unit steps": False}
+PACES = [2, 3, 5, 8, 12, 20]
 
 
 def load_units(parameters, load=LOAD, ratio=LOAD_RATIO):
@@ -62,8 +63,10 @@ def figures(trace, hold, period, clock_delay, threshold_low):
             "zero_us": (zero - hold) * 1e6}
 
 
-def release(parameters, code, halve_after_hold, hold=HOLD, stop=STOP):
+def release(parameters, code, halve_after_hold, hold=HOLD, stop=STOP, pace=None):
     """Force code at LOAD until hold, then release it under one rule of the high flag."""
+    if pace is not None:
+        parameters = Parameters(**{**vars(parameters), "controller": {**parameters.controller, "p": pace}})
     regulator = Regulator(parameters, halve_after_hold=halve_after_hold)
     trace = regulator.run(lambda t: LOAD, stop, record=RECORD, forced=lambda t: code if t < hold else None)
     return figures(trace, hold, parameters.period, parameters.clock_delay, parameters.threshold_low)
@@ -73,15 +76,18 @@ def main(arguments):
     if not arguments or any("=" not in argument for argument in arguments):
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
-    rows = []
+    rows, paces = [], []
     try:
         for argument in arguments:
             corner, path = argument.split("=", 1)
             parameters = Parameters.load(path)
             parameters.check()
-            for code in (FORCED_CODE, load_units(parameters)):
+            codes = (FORCED_CODE, load_units(parameters))
+            for code in codes:
                 for rule, halving in RULES.items():
                     rows.append((corner, code, rule, release(parameters, code, halving)))
+            for code in codes:
+                paces.append((corner, code, [release(parameters, code, False, pace=pace) for pace in PACES]))
     except ModelError as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
@@ -93,6 +99,12 @@ def main(arguments):
         print(f"{corner:<10} {code:>4} {rule:<11} {figures['held_v']:>7.3f} {figures['held_drift_mv']:>8.2f} "
               f"{figures['dip_mv']:>7.1f} {figures['low_flags']:>9} {figures['margin_mv']:>9.1f} "
               f"{figures['zero_us']:>7.2f}")
+    print()
+    print("unit steps at other paces P: dip in mV / low flags")
+    print(f"{'corner':<10} {'code':>4} " + " ".join(f"{'P=' + str(pace):>10}" for pace in PACES))
+    for corner, code, results in paces:
+        cells = " ".join(f"{found['dip_mv']:>6.1f}/{found['low_flags']:<3}" for found in results)
+        print(f"{corner:<10} {code:>4} {cells}".rstrip())
     return 0
 
 

@@ -1,6 +1,7 @@
 MODEL_CORNERS := tt slow_cold fast_hot
+MODEL_PARAMETERS := $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model/$(corner)/spec/model/$(corner)/parameters.json)
 
-.PHONY: model-map
+.PHONY: model-map model-release
 
 # long model runs at each corner, from the parameters that the model bench fits there; outside CI
 model-map: build
@@ -11,6 +12,10 @@ model-map: build
 	@for corner in $(MODEL_CORNERS); do \
 	  test -s build/model/$$corner/spec/model/$$corner/parameters.json \
 	    || { echo "model bench failed at $$corner, see build/model/$$corner.log"; exit 1; }; done
-	python3 -m ermquietrail.modelmap doc/model_map.png \
-	  $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model/$(corner)/spec/model/$(corner)/parameters.json) \
-	  | tee build/model/map.txt
+	python3 -m ermquietrail.modelmap doc/model_map.png $(MODEL_PARAMETERS) | tee build/model/map.txt
+	$(MAKE) -s model-release
+
+# the release of held forced codes under both high-flag rules, from the parameters that model-map fitted
+model-release:
+	python3 -m ermquietrail.modelrelease $(MODEL_PARAMETERS) > build/model/release.txt; \
+	  status=$$?; cat build/model/release.txt; exit $$status

@@ -279,3 +279,13 @@ def test_release_table_refuses_a_garbled_parameter_file(tmp_path):
     garbled.write_text('{"reference": 0.3,')
     assert modelrelease.main([f"tt={garbled}"]) == 1
     assert modelrelease.main([]) == 2
+
+
+def test_release_at_another_pace_leaves_the_parameters_alone():
+    from ermquietrail import modelrelease
+
+    corner = parameters()
+    slow = modelrelease.release(corner, 30, False, hold=0.5e-6, stop=6e-6, pace=20)
+    assert corner.controller["p"] == 5
+    fast = modelrelease.release(corner, 30, False, hold=0.5e-6, stop=6e-6)
+    assert slow["zero_us"] > fast["zero_us"]
