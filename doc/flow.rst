@@ -152,8 +152,8 @@ registers' removal checks.
 Results
 -------
 
-The run is ``make flow`` of 2026-12-23 (two cores). The five figures are the same in the sign-off
-bench (``signoff sim signoff/hybrid_ldo.toml flow --corner tt``).
+The run is ``make flow`` on the RTL of commit 08ac1c4 (two cores). The five figures are the same in
+the sign-off bench (``signoff sim signoff/hybrid_ldo.toml flow --corner tt``) on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -161,31 +161,31 @@ bench (``signoff sim signoff/hybrid_ldo.toml flow --corner tt``).
    * - Figure
      - Value
    * - ``setup_slack_slow_ns``
-     - 0.220
+     - 0.153
    * - ``setup_slack_fast_ns``
-     - 1.730
+     - 1.696
    * - ``hold_slack_slow_ns``
-     - 0.452
+     - 0.405
    * - ``hold_slack_fast_ns``
-     - 0.158
+     - 0.135
    * - ``route_violations``
      - 0
    * - cells, without fill
-     - 417
+     - 460
    * - cell area
-     - 4425 um2, 63% of the core
+     - 4975 um2, 71% of the core
    * - die area
      - 14457 um2
    * - wall time, ``make flow``
-     - 116 s, of which detailed routing takes 68 s
+     - 142 s, of which detailed routing takes 79 s
 
 The worst setup path at the slow corner runs from a code register through the thermometer decoder
-to ``EN[54]``. The 417 cells are 18 flip-flops, the clock gate, 5 clock inverters, 6 clock buffers,
-84 port buffers, 2 hold delay cells and the logic with its repair buffers.
-``benches/blocks/ctrl_cells.sp``, run at tt with this netlist in place of the synthesised one, reads
-back the same codes (12 with 12 enables high at 110 ns, 4 at 990 ns).
+to ``EN[46]``. The 460 cells hold 22 flip-flops, the clock gate and 3 hold delay cells, two on the
+reset synchroniser's output and one between its stages, with the clock tree, the port buffers and
+the logic with its repair buffers.
 
-The iq bench at tt (extracted core, other analog blocks schematic) gives 229.7 uA with this netlist
-in the sign-off run of commit 0acbae6 (limit 250 uA), against 224.1 uA with the synthesised netlist
-in the CI run of 678be9e. The routed netlist has 417 cells against 229, so the bench now runs 500 ns
-in place of 800 ns, which gives the same current; it took 550 s in the run of 0acbae6.
+The iq bench at tt (``signoff sim signoff/hybrid_ldo.toml iq --corner tt``, extracted core, other
+analog blocks schematic) gives 229.7 uA with this netlist (limit 250 uA), the same as with the
+previous routed netlist of 417 cells and 18 flip-flops in the sign-off run of commit 0acbae6. The
+four added flip-flops (the climbing bit and the pace counter) are gated, so they do not toggle in
+the idle regulator. The run took about 8 minutes.

@@ -54,7 +54,7 @@ unit at a time.
 | array_unit, array_bias | xschem | PMOS unit and driver; the drivers' low level comes from a replica unit, 36 to 44 uA a unit over the corners (array_unit block benches, schematic) |
 | bias, clk_buf, cap_out | xschem | constant-gm reference with start-up, clock inverter chain, 199 pF of cap_cmim |
 | pmos_array, ldo_analog, hybrid_ldo | SPICE | the levels above the leaves |
-| ldo_ctrl | SystemVerilog | step, wait, halve, hold and release (one unit every 11 cycles), override with clamp |
+| ldo_ctrl | SystemVerilog | step, wait, halve after step-ups, one unit every 5 cycles under a high flag after a hold, hold and release (one unit every 11 cycles), override with clamp |
 
 ## Results
 

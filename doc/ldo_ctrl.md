@@ -23,22 +23,28 @@ The controller sets the number of enabled units of the 64-unit PMOS array while 
 | SMAX | 16 | largest step |
 | D | 8 | samples held after the flags clear |
 | R | 11 | samples per unit during release, about the light-load recovery of the analog loop |
-| W | 1 | samples ignored after each step or halving |
+| W | 1 | samples ignored after each step-up or halving |
+| P | 5 | samples between unit steps under a high flag after a hold, about the 50 ns that the array takes to settle |
 
 ## Operation
 
-The code changes at each falling edge by the first matching rule below.
+The code changes at each falling edge by the first matching rule below. The wait and pace counters count down by one in every sample in which a rule does not load them.
 
 | Condition | Code | Other state |
 |---|---|---|
-| OVERRIDE | min(CODE_IN, 64) | step and wait cleared, hold timer loaded with D |
-| FLAG_LO_IN, wait zero | min(code + step, 64) | step doubles up to SMAX, wait loaded with W |
-| FLAG_HI_IN, wait zero | code >> 1 | step back to S0, wait loaded with W |
-| a flag set, wait running | held | wait counts down, hold timer loaded with D |
+| OVERRIDE | min(CODE_IN, 64) | step, wait, climbing and pace cleared |
+| FLAG_LO_IN, wait zero | min(code + step, 64) | step doubles up to SMAX, wait loaded with W, climbing set |
+| FLAG_HI_IN, climbing set, wait zero | code >> 1 | step back to S0, wait loaded with W |
+| FLAG_HI_IN, climbing clear, pace zero, code above zero | code - 1 | step back to S0, pace loaded with P - 1 |
+| a flag set, none of the above | held | step back to S0 under FLAG_HI_IN |
 | no flag, hold timer running | held | timer counts down |
-| no flag, hold timer zero, code above zero | code - 1 | timer loaded with R - 1 |
+| no flag, hold timer zero, code above zero | code - 1 | timer loaded with R - 1, climbing cleared |
+
+Every sample with a flag or OVERRIDE also loads the hold timer with D, and climbing is cleared whenever the code reaches zero.
 
 A low flag held from code 0 gives 4, 4, 12, 12, 28, 28, 44, 44, 60, 60, 64. A low flag wins over a high flag. After the flags clear, the code is held for D samples, the first unit is removed at sample D + 1 and one more every R samples. Release after OVERRIDE follows the same hold and release from the forced code, so the hand-over has no step.
+
+Climbing records that the code was last raised by a low flag and has not been released since. A high flag halves the code only while climbing is set, so a high flag right after the step-ups to 28 gives 28, 14, 14, 7, 7, 3, 3, 1, 1, 0. A high flag that follows a hold (a forced code, or a code whose hold has run out so that the release has begun) removes one unit at its first sample and one more every P samples instead, so a forced 28 released into a high flag reads 27 for five samples, then 26, 25 and so on. One halving of a held code removes more current than the analog loop can take over while its pass device comes out of cut-off, and VOUT would fall through the low threshold. The pace counter is not cleared when the flag drops, so unit steps stay at least P samples apart through a gap in the flag.
 
 ## Registers and clock gating
 
@@ -50,8 +56,10 @@ A low flag held from code 0 gives 4, 4, 12, 12, 28, 28, 44, 44, 60, 60, 64. A lo
 | step exponent | 2 | gated |
 | wait counter | 1 | gated |
 | hold and release timer | 4 | gated |
+| climbing | 1 | gated |
+| pace counter | 3 | gated |
 
-The kit has rising-edge flip-flops only, so the registers take the rising edge of the inverted clock. The gate is `sg13g2_lgcp_1` on the inverted clock. Its latch is open while CLK is high, which is when the flag inputs settle after the comparator decision, and closed while the gated clock pulse is high. The enable is OVERRIDE, either raw flag input, or any gated register that is not zero. When every term is zero the next state equals the present state, so closing the gate changes no behaviour.
+The kit has rising-edge flip-flops only, so the registers take the rising edge of the inverted clock. The gate is `sg13g2_lgcp_1` on the inverted clock. Its latch is open while CLK is high, which is when the flag inputs settle after the comparator decision, and closed while the gated clock pulse is high. The enable is OVERRIDE, either raw flag input, or any gated register that is not zero, the climbing bit and the pace counter included. When every term is zero the next state equals the present state, so closing the gate changes no behaviour.
 
 ## Views
 
