@@ -259,8 +259,8 @@ fight in the model. At slow_cold, code 28 carries less than the load's 1 mA at 0
 inside the band, no high flag is set and both rules give the same release. The unit steps reach
 code zero 0.5 to 1.8 us later than the halving.
 
-The remaining dip of 23 to 34 mV is above the plan's 25 mV at tt and fast_hot. It comes after the
-high flag has cleared. VOUT can only fall while the array carries less than the load, so when it
+The remaining dip of 23 to 34 mV is above the 25 mV that the release is designed for at tt and
+fast_hot. It comes after the high flag has cleared. VOUT can only fall while the array carries less than the load, so when it
 crosses 0.96 V the code is already below the load (23 units against 25 at tt, 18 against 23 at
 fast_hot, code 28), and the pass device starts from cut-off with the OTA output on its clamp. It
 carries no current for 155 ns after the crossing at tt and 45 ns at fast_hot, and VOUT falls

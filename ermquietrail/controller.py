@@ -1,4 +1,4 @@
-"""The array controller's rules, one call a falling edge of CLK, as the plan states them."""
+"""The array controller's rules, one call a falling edge of CLK."""
 
 import re
 from pathlib import Path

@@ -1,5 +1,5 @@
-"""Seeded random and directed replay of the controller RTL in Icarus against Controller and the plan's
-closed forms, printed as 'failures = N'."""
+"""Seeded random and directed replay of the controller RTL in Icarus against Controller and closed forms
+of the rule, printed as 'failures = N'."""
 
 import argparse
 import os
@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .controller import CODE_IN_MAX, CODE_MAX, PARAMETERS, ROOT, RTL, Controller, ctrl_params
 
-# the parameters that the plan fixes, held here so that a changed RTL default is a failure
+# pinned here, so that a changed RTL default is a failure rather than a new reference
 PINNED = {"S0": 4, "SMAX": 16, "D": 8, "R": 11, "W": 1, "P": 5}
 
 SEEDS = (11, 23, 37, 41)
@@ -76,7 +76,7 @@ def stimulus(seed, cycles):
     return [tuple(int(value) for value in row) for row in rows[:cycles]]
 
 
-# directed sequences, each checked against the plan's closed forms
+# directed sequences, each checked against closed forms of the rule
 
 def unit_steps(start, count, pace):
     """Codes under a high flag after a hold: one unit at the first sample, then one every pace samples."""
@@ -94,7 +94,7 @@ def halvings(start, count, wait, waiting):
 
 
 def directed(params=PINNED):
-    """[(name, rows, expected)], expected holding the plan's code for each row or None where unchecked."""
+    """[(name, rows, expected)], expected holding the rule's code for each row or None where unchecked."""
     s0, d, w, p = params["S0"], params["D"], params["W"], params["P"]
     quiet, low, high = (1, 0, 0, 0, 0), (1, 1, 0, 0, 0), (1, 0, 1, 0, 0)
     # two cycles of reset and two more while the synchroniser releases
@@ -141,8 +141,8 @@ def directed(params=PINNED):
     return cases
 
 
-def plan_failures(name, expected, responses):
-    """Rows whose COUNT departs from the plan's code, as (name, row, simulated, expected)."""
+def rule_failures(name, expected, responses):
+    """Rows whose COUNT departs from the rule's code, as (name, row, simulated, expected)."""
     return [(name, row, response[0], want) for row, (want, response) in enumerate(zip(expected, responses))
             if want is not None and response[0] != want]
 
@@ -283,8 +283,8 @@ def main(argv=None):
 
         checked, first = 0, 0
         for name, rows, expected in cases:
-            found = plan_failures(name, expected, responses["directed"][first:first + len(rows)])
-            failures += [f"{name}, row {row}: COUNT {shown(got, 'COUNT')}, plan {want}" for name, row, got, want in found]
+            found = rule_failures(name, expected, responses["directed"][first:first + len(rows)])
+            failures += [f"{name}, row {row}: COUNT {shown(got, 'COUNT')}, rule {want}" for name, row, got, want in found]
             checked += sum(want is not None for want in expected)
             first += len(rows)
 

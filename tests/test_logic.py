@@ -89,7 +89,7 @@ def test_halvings_known_answer():
     assert logic.halvings(28, 4, 1, 0) == [14, 14, 7, 7]
 
 
-def test_directed_sequences_carry_the_plans_codes():
+def test_directed_sequences_carry_the_rules_codes():
     cases = {name: (rows, expected) for name, rows, expected in logic.directed()}
     rows, expected = cases["override 28 held, released into the high flag"]
     assert rows[104] == (1, 0, 1, 0, 0) and expected[103:115] == [28] + [27] * 5 + [26] * 5 + [25]
@@ -104,28 +104,28 @@ def directed_responses(codes):
     return [(code, None, 0, 0, 0) for code in codes]
 
 
-def test_plan_check_catches_halving_after_a_hold():
+def test_rule_check_catches_halving_after_a_hold():
     name, rows, expected = logic.directed()[0]
     halved = list(expected)
     halved[104:110] = [14, 14, 7, 7, 3, 3]
-    found = logic.plan_failures(name, expected, directed_responses(halved))
+    found = logic.rule_failures(name, expected, directed_responses(halved))
     assert [row for _, row, _, _ in found] == list(range(104, 110))
     assert found[0] == (name, 104, 14, 27)
 
 
-def test_plan_check_catches_unit_steps_after_step_ups():
+def test_rule_check_catches_unit_steps_after_step_ups():
     name, rows, expected = next(case for case in logic.directed() if case[0] == "high flag right after step-ups")
     stepped = list(expected)
     stepped[10:13] = [27, 27, 27]
-    found = logic.plan_failures(name, expected, directed_responses(stepped))
+    found = logic.rule_failures(name, expected, directed_responses(stepped))
     assert found == [(name, 10, 27, 14), (name, 11, 27, 14), (name, 12, 27, 7)]
 
 
-def test_plan_check_counts_an_unknown_code():
+def test_rule_check_counts_an_unknown_code():
     name, rows, expected = logic.directed()[0]
     codes = list(expected)
     codes[5] = None
-    assert logic.plan_failures(name, expected, directed_responses(codes)) == [(name, 5, None, 28)]
+    assert logic.rule_failures(name, expected, directed_responses(codes)) == [(name, 5, None, 28)]
 
 
 def test_pinned_parameters_match_the_rtl():
