@@ -306,7 +306,12 @@ The release dip. The ripple bench forces code 28 at 1 mA and releases it, as the
 dip below the settled VOUT in the sign-off run of commit 678be9e, under the earlier rule in which
 the high flag halved the code, was 26.8, 1.6 and 52.5 mV at tt, slow_cold and fast_hot, where the
 model gave 58, 12 and 59 mV. With unit steps the model gives 31, 12 and 33 mV (the map above,
-R = 11, zero offsets); the ripple bench has not been run with unit steps. The release drives the OTA to the end of
+R = 11, zero offsets). The ripple bench at tt on the RTL of commit 08ac1c4
+(``signoff sim signoff/hybrid_ldo.toml ripple --corner tt``) gave the same 26.8 mV, and 21.7 to
+29.0 mV in its five mismatch samples with no low flag, because it releases the force after 150 ns,
+before VOUT has risen to the high threshold (it peaks at 0.961 V), so no high flag comes and the
+code falls by the release alone, first at 237 ns and then every 110 ns. The other corners were not
+run. The release drives the OTA to the end of
 its range and cuts the pass device off, and the model's OTA is a small-signal one that returns along
 its static curve, so it does not follow the transistors' recovery from the clamp. The map's
 release figures are therefore a coarse guide, and the transistor ripple bench, with its
