@@ -131,7 +131,7 @@ Rows that are not met are listed with their reasons in ``signoff/pending``.
 Area
 ----
 
-The drawn core, ldo_core, measures 15,355 um2 (``signoff run signoff/ldo_core.toml``, DRC clean,
+The drawn core, ldo_core, measures 8,200 um2 (``signoff run signoff/ldo_core.toml``, DRC clean,
 LVS match). The rest of the regulator is not drawn. Its largest part is the 200 pF output bank, which at the
 kit's 1.5 fF/um2 of cap_cmim needs about 0.134 mm2; that is an estimate from the schematic's
 capacitor sizes, not a drawn figure.

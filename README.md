@@ -45,7 +45,7 @@ unit at a time.
 
 | Block | Form | Design |
 |---|---|---|
-| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 15,355 um2 (`doc/ldo_core_layout.md`); every bench of the regulator simulates its extracted netlist |
+| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 8,200 um2, with the pass device on wide buses and TopMetal1 pins (`doc/ldo_core_layout.md`); every bench of the regulator simulates its extracted netlist |
 | ota_fc | xschem | PMOS-input folded cascode, input pair 60u/1.2u, R-C branch of 25 kOhm and 3 pF that sets the mid-band gain |
 | buf_sf | xschem | NMOS common-source stage into a PMOS diode at 1:40 of the pass device, with a shunt loop that senses the pass gate and returns current to it, a standing current for light-load gm and an input clamp against wind-up |
 | pass_pmos | xschem | 100u/0.13u in 20 fingers |
@@ -108,9 +108,12 @@ model with a transistor step at each corner (`doc/model.rst`); the logic rows ru
 | flag_steps | at most 0 codes | 0 codes | tt | extracted core, other blocks schematic | pass |
 
 The row `array_acts_tt` stays a listed miss, because a specified step stays inside the band by
-design. The drawn core on its own (`signoff/ldo_core.toml`) passes DRC and LVS with an area of
-15,355 um2, and its input offset in closed loop lies within ±3.6 mV over 20 mismatch samples. Every
-unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+design. The core has been redrawn since that run. On its own (`signoff/ldo_core.toml`, extracted
+with wire resistance) it passes DRC and LVS with an area of 8,200 um2, its input offset in closed
+loop lies within ±3.6 mV over 20 mismatch samples, and its VOUT moves at most 8.0 mV (slow_cold)
+from 0.2 to 2.6 mA. Of the regulator's rows, only the stability bench at fast_hot has been rerun
+with the new drawing (48.5 degrees at 2 mA and code 0, against 50.9 before). Every unmet row and
+every part not built yet is listed with its reason in `signoff/pending`.
 
 ## Use
 
@@ -152,7 +155,7 @@ from that run's report.
 | `rtl/` | the controller ldo_ctrl |
 | `benches/` | sign-off benches; `benches/common/` holds their shared sources and fixtures |
 | `benches/blocks/` | block benches used while designing |
-| `ermquietrail/` | waveform measurements for the benches, the gate-level netlist writer, the model of both loops and its characterisation, and the controller's reference model and logic benches |
+| `ermquietrail/` | waveform measurements for the benches, the wire resistance of the core's load path, the gate-level netlist writer, the model of both loops and its characterisation, and the controller's reference model and logic benches |
 | `flow/` | the controller's OpenROAD configuration, constraints and flow script |
 | `scripts/` | block deck corners, the layout picture, the datasheet curves and table |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

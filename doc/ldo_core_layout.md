@@ -10,49 +10,117 @@ the schematic netlist `build/layout/ldo_core.spice` that the layout is held to, 
 
 ## Floorplan
 
-Each row holds one generated device, or a few side by side, with all of their fingers, source and
-drain strips on metal1 and gate contacts on top. Strips drop to metal2 straps below the row, gates
-rise to one or two straps above it, and every strap runs left to a metal3 trunk in the channel at
-the left edge, one trunk for each net. The zero resistor and capacitor connect to their trunks on
-metal4. Neighbouring rows on the same body net share one guard ring: an n-tap ring on VIN for the
-PMOS rows, an n-tap ring on the input pair's own well (tail), and a p-tap ring on VSS for the NMOS
-rows.
+The rows stand in two columns on either side of a channel of vertical metal3 trunks, one trunk a
+net. The PMOS rows are in the left column, which is drawn mirrored, and the NMOS rows with the R-C
+branch are in the right one. Each row holds one generated device, or a few side by side, with all
+of their fingers, source and drain strips on metal1 and gate contacts on top. Strips drop to metal2
+straps below the row and gates rise to one or two straps above it. The left column's straps run on
+metal2 to their trunks. The right column's straps rise to metal4 at the column's edge and cross the
+channel on metal4, so that they never meet the left column's metal2, and the script stops when two
+metal4 lines come within 0.3 um. Neighbouring rows of a column on the same body net share one guard
+ring.
 
-The rows follow the signal path, so that the OTA's inner nets stay short. The cascodes sit right
-below the folding sinks, which sit right below the input pair, and the mirror follows the cascodes in
-a second VIN ring with the bias row. The buffer's input devices, the clamp and the cascode bias come
-next in a second VSS ring, beside the zero resistor, so that the OTA output (ota) runs only from the
-cascode row down to the resistor.
-
-| Row | Fingers, left to right | Finger W/L (um) | Ring |
-|---|---|---|---|
-| pass | dummy, 20 of the pass device, dummy | 5 / 0.13 | VIN |
-| bufp | buf M3, buf M2, buf M7 x2, buf M2, buf M6 | 1.25 / 0.13 | VIN |
-| standing | buf M8 x6 | 8 / 2 | VIN |
-| tail | M1 x8 | 6 / 2 | VIN |
-| pair1 | dummy, M2 x2, M3 x4, M2 x2, dummy | 7.5 / 1.2 | tail |
-| pair2 | dummy, M3 x2, M2 x4, M3 x2, dummy | 7.5 / 1.2 | tail |
-| sink1, sink4 | dummy, M4 x2, M5 x2, dummy | 7 / 8 | VSS |
-| sink2, sink3 | dummy, M5 x2, M4 x2, dummy | 7 / 8 | VSS |
-| cas | M6, then M7 | 4 / 0.5 | VSS |
-| mirror | M8, M9 x2, M8 | 6 / 1.2 | VIN |
-| bias | buf M9, M10 | 4 / 2 | VIN |
-| bufn | buf M1, buf M12 | 2 / 0.2 | VSS |
-| mirn | buf M4, buf M5, then buf M10, then buf M11 | 1 / 0.5 | VSS |
-| vcnn | M11 | 1 / 8 | VSS |
+| Row | Column | Fingers, from the channel outwards | Finger W/L (um) | Ring |
+|---|---|---|---|---|
+| pass | left | dummy, 20 of the pass device, dummy | 5 / 0.13 | VIN |
+| bufp | left | buf M3, buf M2, buf M7 x2, buf M2, buf M6 | 1.25 / 0.13 | VIN |
+| standing | left | buf M8 x6 | 8 / 2 | VIN |
+| mirror | left | M8, M9 x2, M8 | 6 / 1.2 | VIN |
+| bias | left | buf M9, M10 | 4 / 2 | VIN |
+| tail | left | M1 x8 | 6 / 2 | VIN |
+| pair1 | left | dummy, M2 x2, M3 x4, M2 x2, dummy | 7.5 / 1.2 | tail |
+| pair2 | left | dummy, M3 x2, M2 x4, M3 x2, dummy | 7.5 / 1.2 | tail |
+| sink1, sink4 | right | dummy, M4 x2, M5 x2, dummy | 7 / 8 | VSS |
+| sink2, sink3 | right | dummy, M5 x2, M4 x2, dummy | 7 / 8 | VSS |
+| cas | right | M6, then M7 | 4 / 0.5 | VSS |
+| bufn | right | buf M1, buf M12 | 2 / 0.2 | VSS |
+| mirn | right | buf M4, buf M5, then buf M10, then buf M11 | 1 / 0.5 | VSS |
+| vcnn | right | M11 | 1 / 8 | VSS |
 
 Devices are those of ota_fc unless marked buf (buf_sf). The input pair is a common-centroid array
 over two rows, each device in four pairs of fingers that share a drain. The folding sinks are a
 common-centroid array over four rows in the same way. A dummy's gate, source and drain are all on
 its ring's net. The mirror pair is interleaved without dummies, because with two fingers a device
-the interleaved order puts a drain at each end of the row.
+the interleaved order puts a drain at each end of the row. The buffer's M2 is the 1:40 copy of the
+pass device, so it is drawn in the row right below it with the same length and orientation.
 
-The buffer's M2 is the 1:40 copy of the pass device, so it is drawn in the row right below it with
-the same length and orientation. M2 and M7 are interleaved between M3 and M6, and every finger of
-that row is 1.25 um, so M2 and M7 are two parallel fingers each. M12, the replica of M1, shares M1's
-source strip. M4 and M5 share a source, and the clamp pair M10 and M11 follows in the same row as two
-more devices, because they have no strip in common. The rppd of the R-C branch is four 12.5 um
-segments in series inside its own p-tap ring, and the cap_cmim is 2 x 2 units of 22.35 um.
+The rppd of the R-C branch is four 12.5 um segments in series inside its own p-tap ring, beside the
+bufn, mirn and vcnn rows. Its two free ends run down their own segments to the first height where a
+metal4 line fits. The cap_cmim (2 x 2 units of 22.35 um) lies on metal5 and TopMetal1 over the sink
+rows, which use nothing above metal2 there.
+
+Resizing is an edit of the device table at the top of the script (model, total width, length,
+fingers and nets) and, where the finger count changes, of the row patterns below it. A "|" in a
+pattern starts a new generated device 1.2 um further out. Within a device the first finger is
+turned round when only its drain can be shared with the next finger. A row holds one finger size,
+and the script stops when a row mixes sizes, when neighbouring fingers share no strip, when a
+device's fingers in the rows do not add up to its count, or when a net has no width class.
+
+## Pass path
+
+The pass device's sources and drains carry the load, so they do not use straps. Every strip of the
+pass row carries a metal2 strip over its metal1 with via1 along its length. Over the upper half of
+the fingers a VIN bus and over the lower half a VOUT bus are stacked on metal3, metal4 and metal5,
+each strip reaches its bus through via2, and via3 and via4 arrays cover the whole bus. Each bus
+ends in a TopMetal1 pin of 11.5 um by 2.6 um over it, joined by a row of TopVia1, where the level
+above connects VIN and VOUT. The rest of the core takes VIN from the pass row's VIN strap, which the
+VIN strips also reach, so the VIN trunk carries only the core's own current.
+
+A device is on the load path when it is listed in the script's load table with the current that
+its buses are sized for, the overload mode's 4.5 mA. The script draws the buses over every row that
+holds such a device, counts the cuts that Magic will draw, and stops when a bus, a strip or a cut
+array would carry more than the kit allows at that current. Its log (`build/layout/magic.log`,
+lines starting `load path`) gives the sizes below.
+
+The kit's current limits are in the SG13G2 Process Specification (Rev. 1.2), section 2.15, Maximum
+Current Densities. They hold for 11 years at 105 C, so they hold with margin at the specification's
+85 C. The kit's layout rules (SG13G2 Layout Rules, Rev. 0.4) have no current-density section. The
+table gives each layer of the VIN side at 2.6 mA. The VOUT side is drawn alike and has 10 strips
+instead of 11.
+
+| Layer or cut | Drawn | At 2.6 mA | Kit limit |
+|---|---|---|---|
+| TopMetal1 pin | 11.48 um by 2.6 um | 1.0 mA/um across its 2.6 um side | 15 mA/um |
+| TopVia1 | 13 cuts | 0.20 mA a cut | 1.4 mA |
+| Metal5, metal4, metal3 bus | 2.35 um by 11.48 um, each | 1.11 mA/um if all of it ran along the bus | 2 mA/um |
+| Via4, via3 | 120 cuts each | 0.022 mA a cut | 0.4 mA |
+| Via2 | 5 cuts a strip | 0.052 mA a cut | 0.4 mA |
+| Metal2 strip | 0.26 um | 0.26 mA a strip | 0.6 mA (widths 0.2 to 0.3 um) |
+| Via1 | 11 cuts a strip | 0.024 mA a cut | 0.4 mA |
+| Metal1 strip | 0.26 um, beside the metal2 strip | at most 0.26 mA | 0.36 mA (widths 0.16 to 0.36 um) |
+| Contact | 14 a strip (the generator's) | 0.019 mA a contact | 0.3 mA |
+
+A strip between two fingers carries a tenth of the current, and the two strips beside the dummies
+carry a twentieth. At 4.5 mA the bus runs at 1.91 mA/um and a metal2 strip at 0.45 mA, both within
+the limits. The metal1 strip would exceed its 0.36 mA there if it carried a strip's whole current,
+but the metal2 strip beside it and the via1 along its length take most of it.
+
+## Width classes
+
+Every net has a width class in the script's tables, and every strap, trunk and metal4 line is drawn
+by one procedure that takes its width from the class. It stops with an error when a wire of a net
+is drawn narrower than its class asks on that layer.
+
+| Class | Nets | Metal2 strap | Metal3 trunk | Metal4 line |
+|---|---|---|---|---|
+| signal | every inner net, REF, FB, VBN, VBP | 0.3 um | 0.3 um | 0.3 um |
+| supply | VIN, VSS, VOUT | 0.6 um | 1.0 um | 0.6 um |
+
+VOUT has no strap or trunk. It leaves only on its bus and pin.
+
+## Wells
+
+The VIN well (pass device, buffer, mirror, bias and tail rows) and the input pair's own well (tail)
+are 2.00 um apart, with a VSS p-tap strip 0.6 um wide between them, strapped to the VSS trunk. The
+kit's rule NW.b1 asks 1.8 um between wells on different nets. The script places such a strip and
+spacing wherever two neighbouring ring groups of a column are PMOS groups on different nets, keeps
+a list of the wells that it draws, and stops with an error when two wells on different nets are
+closer than 1.8 um. That error makes `make layout` fail.
+
+The kit's KLayout deck cannot be relied on for this rule. Its connectivity joins n-wells through
+transistor channels, and the tail device joins the VIN well to the tail well. In a scratch copy of
+the script with its check taken out and the two wells drawn 1.2 um apart,
+`signoff run signoff/ldo_core.toml --only drc` reported no error.
 
 ## Wiring
 
@@ -61,65 +129,65 @@ ota), because f1 and f2 carry opposite signals and a capacitor from x to ota byp
 Below a row, straps are sorted by net, and a strap on the ring's net runs between two such nets as
 far as the longer of them. In the channel a VSS trunk separates f1 from f2 and a VIN trunk separates
 x from ota, and an empty track lies between each of f1, f2 and ota and the supply trunk beside it.
-Straps below a row are 0.75 um apart, which takes a third off the coupling of neighbours at the
-0.6 um pitch of the gate straps. The zero resistor's two free ends are at its top, so the ota trunk
-ends near the lowest row that it serves.
-
-Resizing is an edit of the device table at the top of the script (model, total width, length,
-fingers and nets) and, where the finger count changes, of the row patterns below it. A "|" in a
-pattern starts a new generated device 1.2 um to the right. Within a device the first finger is
-turned round when only its drain can be shared with the next finger. A row holds one finger size,
-and the script stops when a row mixes sizes, when neighbouring fingers share no strip, or when a
-device's fingers in the rows do not add up to its count.
+Straps below a row are 0.45 um apart, which takes a third off the coupling of neighbours at the
+0.3 um spacing of the gate straps.
 
 ## Ports
 
-Every port is labelled on its metal3 trunk in the top cell.
-
-| Port | Net |
-|---|---|
-| VIN | supply, sources of the pass device and every PMOS well but the input pair's |
-| VSS | ground and substrate |
-| REF | OTA non-inverting input |
-| FB | OTA inverting input |
-| VOUT | pass device drain |
-| VBN, VBP | bias from the bias block |
+| Port | Pin | Net |
+|---|---|---|
+| VIN | TopMetal1, 11.48 um by 2.6 um over the pass device's source bus | supply, sources of the pass device and every PMOS well but the input pair's |
+| VOUT | TopMetal1, 11.48 um by 2.6 um over the drain bus | pass device drain |
+| VSS | metal3 trunk | ground and substrate |
+| REF | metal3 trunk | OTA non-inverting input |
+| FB | metal3 trunk | OTA inverting input |
+| VBN, VBP | metal3 trunks | bias from the bias block |
 
 ## Results
 
-From `signoff run signoff/ldo_core.toml --only drc,lvs`: DRC has no error in the kit's KLayout
-decks, LVS matches the schematic (26 devices after parallel fingers are merged and shorted dummies
-dropped, 7 ports), and the cell covers 15355 um2 (90.9 um by 168.9 um).
+`signoff run signoff/ldo_core.toml` ends SIGNOFF PASS. DRC has no error in the kit's KLayout decks,
+LVS matches the schematic (7 ports), and the cell covers 8,200 um2 (95.5 um by 85.9 um). The planted
+fault `tests/faults/layout_dummy_gates_open.patch` leaves the dummy gates open, and LVS catches it,
+because the 8 NMOS and 6 PMOS dummies no longer drop out.
 
-The extraction (`signoff extract signoff/ldo_core.toml ldo_core`) gives the wiring capacitance below
-on the OTA's inner nets, summed over the capacitors of `build/extracted/ldo_core.spice`.
+The configuration extracts wire resistance as well as capacitance (`parasitics = "rc"`), and both
+of its rows simulate that extraction. The bench `benches/ldo_core_load.sp` closes the core through
+a 1:3 divider of three equal rppd resistors (23 kOhm at fb, as from the ladder) and sweeps the load
+from 0.2 to 2.6 mA at the operating point. The row load_regulation holds the change of VOUT within
+±10 mV at every corner. The schematic column comes from
+`signoff sim signoff/ldo_core.toml core_load --corner CORNER --schematic`, which has no wiring.
+
+| Corner | VOUT change, RC extraction | Schematic |
+|---|---|---|
+| tt | -3.31 mV | -3.12 mV |
+| slow_cold | -8.02 mV | -6.90 mV |
+| fast_hot | -3.94 mV | -3.88 mV |
+
+Most of the change at slow_cold is the loop's own, since the schematic gives -6.90 mV there. On the
+same extraction (`signoff extract signoff/ldo_core.toml
+ldo_core`, then `python3 -m ermquietrail.pathres build/extracted/ldo_core.spice`), the resistance
+from the VIN port to the pass device's sources is 0.76 Ohm, and from its drains to the VOUT port
+0.80 Ohm, with the current shared equally by the 20 fingers.
+
+The row offset runs `benches/ldo_core_offset.sp`, which closes the core through a 1:3 divider with
+the ladder's 23 kOhm at 1 mA. Over 20 fixed-seed mismatch samples at tt, fb minus REF lies between
+-1.52 and +1.40 mV (sigma 0.71 mV), within the row's ±3.6 mV.
+
+The capacitance-only extraction that the regulator's benches simulate
+(`signoff extract signoff/hybrid_ldo.toml ldo_core`) gives the wiring capacitance below on the
+OTA's inner nets, summed over its capacitors.
 
 | Net | Wiring | Largest parts | Coupling to its partner |
 |---|---|---|---|
-| f1 | 41.4 fF | 23.3 fF to VSS, 6.8 fF to tail, 6.6 fF to VBN | 0.5 fF to f2 |
-| f2 | 41.1 fF | 22.2 fF to VSS, 6.6 fF to tail, 5.5 fF to VBN | 0.5 fF to f1 |
-| x | 12.7 fF | 8.6 fF to VIN, 2.4 fF to VSS | 0.8 fF to ota |
-| ota | 11.8 fF | 4.0 fF to VSS, 2.9 fF to VIN, 1.5 fF to the buffer's d | 0.8 fF to x |
+| f1 | 48.9 fF | 27.2 fF to VSS, 6.6 fF to tail, 6.3 fF to VBN | 0.7 fF to f2 |
+| f2 | 49.3 fF | 26.7 fF to VSS, 7.0 fF to tail, 5.5 fF to VBN | 0.7 fF to f1 |
+| x | 20.4 fF | 11.7 fF to VIN, 3.4 fF to VSS | 0.8 fF to ota |
+| ota | 17.3 fF | 5.4 fF to VSS, 4.0 fF to VIN, 2.6 fF to nz | 0.8 fF to x |
 
-Most of the folding nodes' load is the four sink rows, where each of them has a strap of 24 to 44 um
-beside the VSS strap. With this drawing the regulator's stability bench
-(`signoff sim signoff/hybrid_ldo.toml stability`) gave 43.6 degrees at fast_hot and 2 mA with the
-OTA's mid-band resistor at 30 kOhm, below the specification's 45. The resistor was then cut to
-25 kOhm, and the same bench at fast_hot gives the margins below.
-
-| Load | Code 0 | Release-start code | Crossover at code 0 |
-|---|---|---|---|
-| 0.2 mA | 63.2 deg | 64.7 deg (1) | 21.6 MHz |
-| 1 mA | 54.5 deg | 66.1 deg (19) | 34.6 MHz |
-| 2 mA | 50.9 deg | 66.9 deg (41) | 40.5 MHz |
-
-The bench `benches/ldo_core_offset.sp` closes the extracted core through a 1:3 divider with the
-ladder's 23 kOhm at 1 mA. Over 20 fixed-seed mismatch samples at tt
-(`signoff sim signoff/ldo_core.toml core_offset --corner tt --samples 20`), fb minus REF lies
-between -1.27 and +0.77 mV (sigma 0.57 mV), within the row's ±3.6 mV.
-
-The planted fault `tests/faults/layout_dummy_gates_open.patch` leaves the dummy gates open, and
-LVS catches it, because the 8 NMOS and 6 PMOS dummies no longer drop out.
+Most of the folding nodes' load is the four sink rows, where each of them has a strap beside the
+VSS strap. With this drawing the regulator's stability bench
+(`signoff sim signoff/hybrid_ldo.toml stability --corner fast_hot`) gives its lowest margin, 48.5
+degrees, at 2 mA and code 0, against the specification's 45 degrees.
 
 ## Kit workarounds
 
