@@ -128,6 +128,47 @@ the kit's OpenROAD flow (``doc/flow.rst``).
 
 Rows that are not met are listed with their reasons in ``signoff/pending``.
 
+Saturation margin
+-----------------
+
+The saturation bench (``python3 -m ermquietrail.saturation``) closes the analog loop as the
+regulator does, takes its operating point at 0.2 and 2 mA, and reads VDS, Vdsat and their
+difference for every MOS device of ota_fc, buf_sf, pass_pmos and bias from the PSP model. It
+simulates the core's schematic netlist without wire loads, the netlist that LVS holds the layout
+to, because signoff renumbers the devices of an extracted netlist and the probes need their
+schematic names. At DC the capacitance-only extraction has the same operating point. The bias
+block and the ladder come from the sign-off netlist. Diode-connected devices, the bias block and
+the buffer's input clamp (buf_sf xm11, off while the OTA output lies above its level) are printed
+but not judged. The pass device at 2 mA is reported apart as the dropout margin, because at
+slow_cold its VSD is the 0.2 V dropout.
+
+The row ``saturation`` requires at least 30 mV at every corner. The figures below come from
+``signoff sim signoff/hybrid_ldo.toml saturation`` at each corner on the circuit of commit
+a2e6c9f (schematic core). The row is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest margin
+     - Device and load
+     - Pass device at 2 mA
+   * - tt
+     - 84.2 mV
+     - ota_fc xm5 (folding sink), 0.2 mA
+     - 47.1 mV
+   * - slow_cold
+     - -31.8 mV
+     - buf_sf xm9 (clamp bias source), 2 mA
+     - -37.8 mV
+   * - fast_hot
+     - -60.2 mV
+     - ota_fc xm7 (output cascode), 0.2 mA
+     - 148.2 mV
+
+At slow_cold the folding sinks (ota_fc xm4 and xm5) lie 9.9 to 23.4 mV from the edge and the
+buffer's input device (buf_sf xm1) 16.8 mV at 2 mA, so they miss the row too.
+
 Area
 ----
 

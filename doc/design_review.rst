@@ -123,8 +123,8 @@ run that ``.ci/run`` made in a fresh clone.
      - Once ldo_core is drawn, its extracted netlist replaces the schematic in hybrid_ldo through the
        configuration's layout key, so that ``step`` and ``psrr`` simulate it at every corner.
      - ldo_core is drawn (``layout/ldo_core.tcl``) and listed with its layout in
-       ``signoff/hybrid_ldo.toml``, so every bench of the regulator simulates its extraction; the
-       step bench at tt printed its rows as extracted.
+       ``signoff/hybrid_ldo.toml``, so every bench of the regulator but the saturation bench
+       simulates its extraction; the step bench at tt printed its rows as extracted.
    * - 15
      - The OTA's bandwidth window and the floor of the mid-band change contradict each other, because
        the pass device's gm grows with load.

@@ -121,6 +121,9 @@ with a few minutes of variation from run to run.
      - 1 s
      - 1 s
 
+The saturation bench was added after that run. It runs two operating points a corner and took
+2 to 3 s of CPU time a corner under ``signoff sim``, the core's extraction included.
+
 The 30-minute aim is missed by 2.9 minutes in the run of 0acbae6 and met in the run of e6f8cfe. The
 ripple runs, which need 5.7 us for the release at one unit every 11 periods, take the most time in
 all; the iq run is the longest single run that does not overlap a mismatch set.

@@ -45,7 +45,7 @@ unit at a time.
 
 | Block | Form | Design |
 |---|---|---|
-| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 8,200 um2, with the pass device on wide buses and TopMetal1 pins (`doc/ldo_core_layout.md`); every bench of the regulator simulates its extracted netlist |
+| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 8,200 um2, with the pass device on wide buses and TopMetal1 pins (`doc/ldo_core_layout.md`); every bench of the regulator but the saturation bench simulates its extracted netlist |
 | ota_fc | xschem | PMOS-input folded cascode, input pair 60u/1.2u, R-C branch of 25 kOhm and 3 pF that sets the mid-band gain |
 | buf_sf | xschem | NMOS common-source stage into a PMOS diode at 1:40 of the pass device, with a shunt loop that senses the pass gate and returns current to it, a standing current for light-load gm and an input clamp against wind-up |
 | pass_pmos | xschem | 100u/0.13u in 20 fingers |
@@ -114,6 +114,12 @@ loop lies within ±3.6 mV over 20 mismatch samples, and its VOUT moves at most 8
 from 0.2 to 2.6 mA. Of the regulator's rows, only the stability bench at fast_hot has been rerun
 with the new drawing (48.5 degrees at 2 mA and code 0, against 50.9 before). Every unmet row and
 every part not built yet is listed with its reason in `signoff/pending`.
+
+The saturation row is newer than that run. Its bench (`python3 -m ermquietrail.saturation`) prints
+VDS minus Vdsat for every device of the OTA, the buffer and the pass device at 0.2 and 2 mA, from
+operating points of the core's schematic netlist, and the row asks for 30 mV at every corner. It is
+missed at fast_hot (the OTA's output cascode) and at slow_cold, and is listed in `signoff/pending`;
+the datasheet gives the figures.
 
 ## Use
 
