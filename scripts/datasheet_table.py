@@ -24,6 +24,7 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "reset": "RTL and netlist in Icarus",
     "flow": "routed netlist (OpenROAD)",
+    "saturation": "schematic core and blocks",
 }
 TRANSISTORS = "extracted core, other blocks schematic"
 WORST = re.compile(r"^(?P<value>-?[0-9.eE+-]+) \S+ \(.*\) at (?P<where>[^;]+)")

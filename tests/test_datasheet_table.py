@@ -35,6 +35,8 @@ def test_sources_follow_the_bench():
     assert "model against transistors" in model
     droop = body.split("   * - droop\n", 1)[1].split("   * - ", 1)[0]
     assert "extracted core" in droop
+    saturation = body.split("   * - saturation\n", 1)[1].split("   * - ", 1)[0]
+    assert "schematic core" in saturation
 
 
 def test_limits_read_both_ways():
