@@ -6,27 +6,28 @@ array set device {
     tail       {pmos 48   2    8  VBP  tail VIN}
     inp        {pmos 60   1.2  8  REF  f1   tail}
     inn        {pmos 60   1.2  8  FB   f2   tail}
-    sinkp      {nmos 56   8    8  VBN  f1   VSS}
-    sinkn      {nmos 56   8    8  VBN  f2   VSS}
-    casp       {nmos 4    0.5  1  vcn  x    f1}
-    casn       {nmos 4    0.5  1  vcn  ota  f2}
-    mirx       {pmos 12   1.2  2  x    x    VIN}
-    miro       {pmos 12   1.2  2  x    ota  VIN}
+    sinkp      {nmos 34   4    4  VBN  f1   VSS}
+    sinkn      {nmos 34   4    4  VBN  f2   VSS}
+    casp       {nmos 8    0.5  2  vcn  x    f1}
+    casn       {nmos 8    0.5  2  vcn  ota  f2}
+    mirx       {pmos 8    0.5  2  x    x    VIN}
+    miro       {pmos 8    0.5  2  x    ota  VIN}
     vcnp       {pmos 4    2    1  VBP  vcn  VIN}
-    vcnn       {nmos 1    8    1  vcn  vcn  VSS}
+    vcnn       {nmos 4    0.5  1  vcn  vcn  vcr}
+    vcnb       {nmos 4    4    1  vcr  vcr  VSS}
     drive      {nmos 2    0.2  1  ota  gate VSS}
-    replica    {nmos 2    0.2  1  d    d    VSS}
+    replica    {nmos 4    0.2  2  d    d    VSS}
     diode      {pmos 2.5  0.13 2  gate gate VIN}
     sense      {pmos 1.25 0.13 1  gate s    VIN}
     sensein    {nmos 1    0.5  1  s    s    VSS}
     senseout   {nmos 1    0.5  1  s    t    VSS}
     returnin   {pmos 1.25 0.13 1  t    t    VIN}
     returnout  {pmos 2.5  0.13 2  t    gate VIN}
-    standing   {pmos 48   2    6  VBP  gate VIN}
+    standing   {pmos 44   2    5  VBP  gate VIN}
     clampbias  {pmos 4    2    1  VBP  c    VIN}
-    clampdiode {nmos 1    0.5  1  c    c    d}
-    clamp      {nmos 1    0.5  1  c    VIN  ota}
-    pass       {pmos 100  0.13 20 gate VOUT VIN}
+    clampdiode {nmos 1.5  0.5  1  c    c    d}
+    clamp      {nmos 1.5  0.5  1  c    VIN  ota}
+    pass       {pmos 140  0.13 28 gate VOUT VIN}
 }
 
 # devices that carry the load, and the current (mA) that their buses and cut arrays are sized
@@ -43,7 +44,7 @@ array set class {
 array set net {
     VIN supply  VSS supply  VOUT supply
     REF signal  FB signal  VBN signal  VBP signal  tail signal  f1 signal  f2 signal
-    x signal  ota signal  vcn signal  gate signal  s signal  t signal  c signal  d signal
+    x signal  ota signal  vcn signal  vcr signal  gate signal  s signal  t signal  c signal  d signal
     nz signal
 }
 
@@ -58,9 +59,9 @@ array set limit {
 # channel outwards ("-" is a dummy on the ring net, "|" starts a new device in the same row);
 # neighbouring rows of a column on one ring net share a guard ring
 set rows {
-    pass     VIN   left  {- pass*20 -}
+    pass     VIN   left  {- pass*28 -}
     bufp     VIN   left  {sense diode returnout*2 diode returnin}
-    standing VIN   left  {standing*6}
+    standing VIN   left  {standing*5}
     mirror   VIN   left  {mirx miro*2 mirx}
     bias     VIN   left  {clampbias vcnp}
     tail     VIN   left  {tail*8}
@@ -68,18 +69,18 @@ set rows {
     pair2    tail  left  {- inn*2 inp*4 inn*2 -}
     sink1    VSS   right {- sinkp*2 sinkn*2 -}
     sink2    VSS   right {- sinkn*2 sinkp*2 -}
-    sink3    VSS   right {- sinkn*2 sinkp*2 -}
-    sink4    VSS   right {- sinkp*2 sinkn*2 -}
-    cas      VSS   right {casp | casn}
-    bufn     VSS   right {drive replica}
-    mirn     VSS   right {sensein senseout | clampdiode | clamp}
+    cas      VSS   right {casp*2 | casn*2}
+    bufn     VSS   right {drive replica*2}
+    mirn     VSS   right {sensein senseout}
+    clamps   VSS   right {clampdiode | clamp}
     vcnn     VSS   right {vcnn}
+    vcnb     VSS   right {vcnb}
 }
 
 # R-C branch: model, total width and length, rppd segments in series or cap_cmim units a side,
 # the two nets (a capacitor's top plate first), and the row that it is placed beside or over
 array set passive {
-    rz  {rppd 0.5  50   4  ota nz  beside bufn}
+    rz  {rppd 0.5  62   4  ota nz  beside bufn}
     cz  {cmim 44.7 44.7 2  nz  VSS over   sink1}
 }
 
@@ -88,7 +89,7 @@ array set passive {
 set apart {{f1 f2} {ota x} {s t}}
 
 # vertical metal3 trunks in the channel between the columns, one a net; "-" leaves a track empty
-set trunks {s nz gate t c d VBP REF tail FB VBN vcn f1 - VSS - f2 x VIN - ota}
+set trunks {s nz gate t c d VBP REF tail FB VBN vcr vcn f1 - VSS - f2 x VIN - ota}
 set ports {VIN VSS REF FB VOUT VBN VBP}
 
 # space between straps below a row; 0.45 um rather than 0.3 takes a third off the coupling of neighbours

@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} -20 100 0 0 {name=l9 lab=IN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1:40 of the pass device} 60 -120 0 0 0.2 0.2 {}
+T {1:56 of the pass device} 60 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=M3 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {senses the pass gate} 260 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -25,8 +25,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M6 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=M7 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {returns as much again as M2 carries} -140 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -100 0 0 {name=M8 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twelve bias units keep M1 biased at light load} -340 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -100 0 0 {name=M8 l=2u w=44u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {eleven bias units keep M1 biased at light load} -340 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l10 lab=VIN}
 C {lab_pin.sym} 20 -100 0 1 {name=l11 lab=VIN}
 C {lab_pin.sym} 220 -130 0 1 {name=l12 lab=VIN}
@@ -76,11 +76,11 @@ C {lab_pin.sym} 460 -160 0 1 {name=l27 lab=t}
 T {shunt loop, senses the pass gate and returns its current} 160 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one bias unit} 660 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M10 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matched to M11} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M12 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica of M1} 660 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M12 l=0.2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1 at half its density, so the clamp sits below M1's no-load level} 660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M11 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds IN near the level where M1 stops, against wind-up} 860 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 1 {name=l28 lab=VIN}
 C {lab_pin.sym} 620 -100 0 1 {name=l29 lab=VIN}

@@ -29,18 +29,18 @@ N -80 -320 20 -320 {lab=tail}
 N 20 -320 160 -320 {lab=tail}
 N -80 -320 -80 -290 {lab=}
 N 160 -320 160 -290 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M4 l=8u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long sinks, low gm against the pair} -40 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 100 0 0 {name=M5 l=8u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M4 l=4u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long sinks, low gm against the pair; wider than the pair's share so the fold runs faster} -40 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 100 0 0 {name=M5 l=4u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -80 100 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} -120 100 0 0 {name=l17 lab=VBN}
 C {lab_pin.sym} 160 130 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 160 100 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 120 100 0 0 {name=l20 lab=VBN}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 -60 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascodes} 360 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 -60 0 0 {name=M6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascodes, wide for a low vdsat at fast_hot and light load} 360 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} -240 -60 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} -280 -60 0 0 {name=l22 lab=vcn}
 C {lab_pin.sym} 320 -60 0 1 {name=l23 lab=VSS}
@@ -53,9 +53,9 @@ N 160 -230 160 0 {lab=f2}
 N 160 0 160 70 {lab=}
 N 320 -30 320 0 {lab=}
 N 320 0 160 0 {lab=}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=1.2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror, wide enough to leave the cascodes headroom at 1.1 V} -200 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=1.2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror, short so that its pole lies far above the crossover} -200 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -430 0 1 {name=l25 lab=VIN}
 C {lab_pin.sym} -240 -400 0 1 {name=l26 lab=VIN}
 C {lab_pin.sym} 320 -430 0 1 {name=l27 lab=VIN}
@@ -68,8 +68,8 @@ N -240 -350 280 -350 {lab=}
 N 280 -350 280 -400 {lab=}
 N 320 -370 320 -200 {lab=}
 N 320 -200 320 -90 {lab=}
-C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {25 kohm sets the mid-band gain, low enough for 45 degrees at 2 mA fast_hot once drawn} 520 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=R1 w=0.5e-6 l=62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {31 kohm sets the mid-band gain and so the droop} 520 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 -60 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 T {3 pF, zero well below the crossover} 520 -80 0 0 0.2 0.2 {}
 N 320 -200 480 -200 {lab=}
@@ -78,8 +78,8 @@ C {lab_pin.sym} 560 -200 0 1 {name=l29 lab=OUT}
 N 480 -140 480 -90 {lab=nz}
 C {lab_pin.sym} 480 -30 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M10 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -260 0 0 {name=M11 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode gate bias} 660 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -260 0 0 {name=M11 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode gate bias: a cascode replica at half the density over a sink replica} 660 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -430 0 1 {name=l31 lab=VIN}
 C {lab_pin.sym} 620 -400 0 1 {name=l32 lab=VIN}
 C {lab_pin.sym} 580 -400 0 0 {name=l33 lab=VBP}
@@ -88,7 +88,14 @@ N 620 -320 620 -290 {lab=}
 N 580 -260 560 -260 {lab=}
 N 560 -260 560 -320 {lab=}
 N 560 -320 620 -320 {lab=}
-C {lab_pin.sym} 620 -230 0 1 {name=l34 lab=VSS}
+N 620 -230 620 -150 {lab=vcr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=M12 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 580 -120 560 -120 {lab=vcr}
+N 560 -120 560 -170 {lab=vcr}
+N 560 -170 620 -170 {lab=vcr}
+C {lab_pin.sym} 560 -170 0 0 {name=l43 lab=vcr}
+C {lab_pin.sym} 620 -120 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 620 -90 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 620 -260 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 -320 0 1 {name=l36 lab=vcn}
 C {lab_pin.sym} 20 -320 0 1 {name=l37 lab=tail}
