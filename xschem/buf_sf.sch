@@ -76,12 +76,12 @@ C {lab_pin.sym} 460 -160 0 1 {name=l27 lab=t}
 T {shunt loop, senses the pass gate and returns its current} 160 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one bias unit} 660 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M10 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matched to M11} 660 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M10 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {puts the clamp gate one VGS above M12} 660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M12 l=0.2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M1 at half its density, so the clamp sits below M1's no-load level} 660 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M11 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds IN near the level where M1 stops, against wind-up} 860 40 0 0 0.2 0.2 {}
+T {M1's replica at a twentieth of its no-load density} 660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M11 l=0.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, holds IN about 0.25 V below M1's no-load level while the OTA sinks its whole tail} 860 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 1 {name=l28 lab=VIN}
 C {lab_pin.sym} 620 -100 0 1 {name=l29 lab=VIN}
 C {lab_pin.sym} 580 -100 0 0 {name=l30 lab=VBP}

@@ -68,8 +68,8 @@ N -240 -350 280 -350 {lab=}
 N 280 -350 280 -400 {lab=}
 N 320 -370 320 -200 {lab=}
 N 320 -200 320 -90 {lab=}
-C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=R1 w=0.5e-6 l=62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {31 kohm sets the mid-band gain and so the droop} 520 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=R1 w=0.5e-6 l=52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {26 kohm sets the mid-band gain: more lowers the droop and the phase margin at fast_hot} 520 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 -60 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 T {3 pF, zero well below the crossover} 520 -80 0 0 0.2 0.2 {}
 N 320 -200 480 -200 {lab=}
