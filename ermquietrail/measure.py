@@ -26,6 +26,11 @@ def dip_below_mv(wave, name, start, stop, reference):
     return (reference - float(numpy.min(wave.between(start, stop)[name]))) * 1e3
 
 
+def change_mv(wave, name, start, stop, span):
+    """How far the node moves from start to stop, each end averaged over span."""
+    return (mean(wave, name, stop - span, stop) - mean(wave, name, start, start + span)) * 1e3
+
+
 def peak_to_peak_mv(wave, name, start, stop):
     values = wave.between(start, stop)[name]
     return float(numpy.max(values) - numpy.min(values)) * 1e3
@@ -113,24 +118,92 @@ def distinct(sequence):
     return [value for index, value in enumerate(sequence) if index == 0 or value != sequence[index - 1]]
 
 
-def step_errors(low_codes, high_codes, first_step=4, largest_step=16, units=64):
-    """Departures from the controller's rules in the codes sampled while a flag is held.
+# the controller's rule, with the parameters that rtl/ldo_ctrl.sv is built with
+FIRST_STEP, LARGEST_STEP, HOLD, RELEASE, WAIT, PACE = 4, 16, 8, 11, 1, 5
+UNITS = 64
 
-    While the low flag holds, the code rises by a step that starts at first_step and doubles up to
-    largest_step, clamped at units; while the high flag holds, each new code is half the last. Fewer than
-    two moves in either window count as errors too, since the rule was then not shown.
+
+class Rule:
+    """The array code that the controller's rule gives at each clock sample, from the flags registered
+    at that sample.
+
+    While the low flag is set the code rises by FIRST_STEP, doubling each step up to LARGEST_STEP. While
+    the high flag is set after step-ups the code is halved. A high flag that follows a hold (a forced
+    code released from OVERRIDE, or a code whose hold has run out and whose release has begun) steps the
+    code down one unit every PACE samples instead, the first at the flag's first sample. Every step and
+    halving is followed by WAIT samples without one. With both flags clear the code is held HOLD samples
+    and then released one unit every RELEASE samples down to zero.
     """
-    errors = 0
-    low = distinct(low_codes)
-    code, step, expected = low[0], first_step, []
-    while code < units:
-        code, step = min(code + step, units), min(2 * step, largest_step)
-        expected.append(code)
-    moves = low[1:]
-    errors += sum(got != want for got, want in zip(moves, expected)) + max(0, 2 - len(moves))
-    high = distinct(high_codes)
-    errors += sum(new != old // 2 for old, new in zip(high, high[1:])) + max(0, 2 - (len(high) - 1))
-    return errors
+
+    def __init__(self, held=False, timer=0):
+        self.held, self.timer = held, timer
+        self.shift = self.wait = self.pace = 0
+
+    @classmethod
+    def after_override(cls):
+        return cls(held=True, timer=HOLD)
+
+    def next(self, code, flag_lo, flag_hi):
+        waiting = self.wait > 0
+        self.wait = max(self.wait - 1, 0)
+        timer = HOLD
+        if flag_lo:
+            if not waiting:
+                code = min(code + (FIRST_STEP << self.shift), UNITS)
+                self.shift = min(self.shift + 1, (LARGEST_STEP // FIRST_STEP).bit_length() - 1)
+                self.wait, self.held = WAIT, False
+        elif flag_hi:
+            self.shift = 0
+            if self.held:
+                if self.pace == 0:
+                    code, self.pace = max(code - 1, 0), PACE - 1
+                else:
+                    self.pace -= 1
+            elif not waiting:
+                code, self.wait = code // 2, WAIT
+        else:
+            self.shift = 0
+            if code == 0:
+                timer = 0
+            elif self.timer > 0:
+                timer = self.timer - 1
+            else:
+                code, self.held = code - 1, True
+                timer = RELEASE - 1 if code > 0 else 0
+        if not flag_hi:
+            self.pace = 0
+        self.timer = timer
+        return code
+
+
+def follow_rule(codes, flag_lo, flag_hi, rule):
+    """Samples at which the code departs from the rule, each predicted from the code sampled before it,
+    and how often each branch of the rule moved the code ({'step', 'halve', 'pace', 'release'}).
+
+    codes[0] is the code before the first flags; flag_lo[k] and flag_hi[k] are registered at the same
+    clock edge as codes[k + 1], since a flag and the step that it causes share that edge.
+    """
+    codes = [int(code) for code in codes]
+    if len(codes) != len(flag_lo) + 1 or len(flag_lo) != len(flag_hi):
+        raise WaveformError(f"{len(codes)} codes against {len(flag_lo)} and {len(flag_hi)} flag samples")
+    errors, moves = 0, dict.fromkeys(("step", "halve", "pace", "release"), 0)
+    for before, after, low, high in zip(codes, codes[1:], flag_lo, flag_hi):
+        held = rule.held
+        errors += rule.next(before, bool(low), bool(high)) != after
+        if after != before:
+            moves["step" if low else ("pace" if held else "halve") if high else "release"] += 1
+    return errors, moves
+
+
+def decision_instant(flip, delay, period):
+    """The rising clock edge at which the comparator decided a flag that the controller registered at
+    the next falling edge, from the moment the registered flag moved."""
+    return delay + period * numpy.floor((flip - delay - period / 2) / period)
+
+
+def inside_band(values, low, high):
+    values = numpy.asarray(values, dtype=float)
+    return (values > low) & (values < high)
 
 
 def forced_code(code):

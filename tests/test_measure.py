@@ -174,15 +174,67 @@ def test_sample_instants():
     assert measure.sample_instants(2e-9, 40e-9, 10e-9, 9e-9) == pytest.approx([11e-9, 21e-9, 31e-9])
 
 
-def test_step_errors_accepts_the_rules():
-    assert measure.step_errors([0, 0, 4, 4, 12, 12, 28, 28, 44], [40, 20, 20, 10, 5, 2, 1, 0]) == 0
+def rule_sequence():
+    """Flags registered at each sample and the codes that the rule gives, written out by hand: steps of
+    4, 8, 16 and 16 with a wait after each, halvings after those steps, a hold of 8 samples, a release
+    every 11 samples, and a high flag after the release has begun, which steps down every 5 samples."""
+    flags = ["."] * 3 + ["L"] * 11 + ["."] + ["H"] * 5 + ["."] * 20 + ["H"] * 11
+    codes = ([0] * 3 + [4, 4, 12, 12, 28, 28, 44, 44, 60, 60, 64] + [64] + [32, 32, 16, 16, 8]
+             + [8] * 8 + [7] * 11 + [6] + [5] * 5 + [4] * 5 + [3])
+    return [0, *codes], [flag == "L" for flag in flags], [flag == "H" for flag in flags]
 
 
-def test_step_errors_catches_a_wrong_step_and_a_wrong_shift():
-    assert measure.step_errors([0, 4, 8, 16], [40, 20, 10]) == 2
-    assert measure.step_errors([0, 4, 12, 28], [40, 10, 5]) == 1
+def test_rule_accepts_its_own_sequence():
+    codes, low, high = rule_sequence()
+    errors, moves = measure.follow_rule(codes, low, high, measure.Rule())
+    assert errors == 0
+    assert moves == {"step": 6, "halve": 3, "pace": 3, "release": 2}
 
 
-def test_step_errors_counts_a_window_without_moves():
-    assert measure.step_errors([0, 0, 0], [8, 4, 2]) == 2
-    assert measure.step_errors([0, 4, 12], [8, 8]) == 2
+def test_rule_catches_a_halving_after_a_hold():
+    codes, low, high = rule_sequence()
+    # from code 6 after the release has begun, a halving gives 3 at the flag's first sample
+    halved = codes[:41] + [3] * 11
+    assert measure.follow_rule(halved, low, high, measure.Rule())[0] >= 1
+
+
+def test_rule_catches_a_slower_pace_and_a_shorter_release():
+    codes, low, high = rule_sequence()
+    slow = codes[:41] + [5] * 10 + [4]
+    assert measure.follow_rule(slow, low, high, measure.Rule())[0] == 1
+    early = codes[:39] + [6] + codes[40:]
+    assert measure.follow_rule(early, low, high, measure.Rule())[0] == 2
+
+
+def test_rule_catches_a_doubled_first_step():
+    codes, low, high = rule_sequence()
+    doubled = [0] * 4 + [8, 8] + codes[6:]
+    assert measure.follow_rule(doubled, low, high, measure.Rule())[0] >= 1
+
+
+def test_rule_after_override_paces_from_the_first_sample():
+    flags = [True] * 11 + [False] * 9
+    codes = [28, 27, 27, 27, 27, 27, 26, 26, 26, 26, 26, 25] + [25] * 8 + [24]
+    assert measure.follow_rule(codes, [False] * 20, flags, measure.Rule.after_override()) == (
+        0, {"step": 0, "halve": 0, "pace": 3, "release": 1})
+    # the same flags from a code after step-ups halve it instead
+    assert measure.follow_rule(codes, [False] * 20, flags, measure.Rule())[0] >= 2
+
+
+def test_rule_refuses_unequal_lengths():
+    with pytest.raises(WaveformError):
+        measure.follow_rule([0, 4, 4], [True, True, True], [False, False, False], measure.Rule())
+
+
+def test_decision_instant_is_the_rising_edge_before_the_register():
+    # edges rise at 2 ns and every 10 ns; a flag registered at the falling edge of 407 ns shows at 407.2 ns
+    assert measure.decision_instant(407.2e-9, 2e-9, 10e-9) == pytest.approx(402e-9)
+    assert measure.decision_instant(409.9e-9, 2e-9, 10e-9) == pytest.approx(402e-9)
+
+
+def test_change_over_a_window_has_its_sign():
+    time = numpy.linspace(0, 100e-9, 1001)
+    rising = wave(time, vout=0.9 + 1e4 * time)
+    assert measure.change_mv(rising, "v(vout)", 0, 100e-9, 10e-9) == pytest.approx(0.9, rel=1e-3)
+    falling = wave(time, vout=0.9 - 1e4 * time)
+    assert measure.change_mv(falling, "v(vout)", 0, 100e-9, 10e-9) == pytest.approx(-0.9, rel=1e-3)
