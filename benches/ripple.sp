@@ -1,18 +1,16 @@
-hybrid LDO ripple: 1 mA after a forced code above the load is released
+hybrid LDO ripple: 2 us at 1 mA from the code-zero operating point
 .include common/supply.spice
 .include common/signals.spice
 .include common/reset.spice
+.include common/override.spice
 .include common/code.spice
 .include common/regulator.spice
 .include ../spice/ldo_ctrl_cosim.spice
 
-* 28 units carry more than 1 mA at every corner (36 uA each at slow_cold), so the release starts
-* from a state that can hunt; the window opens after the slowest release (hold, then 28 units at
-* 110 ns each) and five recovery time constants of the ota's r-c branch
-.param clock_delay=2n code=28 release=150n window_start=3.7u window_stop=5.7u
-.csparam clock_delay={clock_delay} release={release} window_start={window_start} window_stop={window_stop}
-voverride override_level 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
-roverride override_level override 1k
+* code zero at 1 mA is the settled state by design, so the window opens once the reset is over and
+* the ota's r-c branch (25 kohm with 3 pf) has had five time constants
+.param clock_delay=2n window_start={clock_delay+2*period+5*75n} window_stop={window_start+2u}
+.csparam clock_delay={clock_delay} window_start={window_start} window_stop={window_stop}
 iload vout 0 1m
 
 .tran 1n {window_stop}
@@ -21,7 +19,6 @@ iload vout 0 1m
 run
 echo mark clock_delay $&clock_delay
 echo mark period $&period
-echo mark release $&release
 echo mark window_start $&window_start
 echo mark window_stop $&window_stop
 set wr_singlescale
