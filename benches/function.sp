@@ -7,8 +7,9 @@ hybrid LDO function: 0.2, 2 and 0.2 mA load sequence with both loops running
 .include common/regulator.spice
 .include ../spice/ldo_ctrl_cosim.spice
 
-* load sequence, 1 ns edges, each level held past the array's release
-.param clock_delay=2n t_up=1u t_down=3u t_end=4u settle=200n
+* load sequence with 1 ns edges from the settled state at 0.2 mA; each level is read over its last
+* 100 ns, 500 ns after its edge, since a specified step leaves the array at zero
+.param clock_delay=2n t_up=300n t_down=900n t_end=1500n settle=100n
 .csparam clock_delay={clock_delay} t_up={t_up} t_down={t_down} t_end={t_end} settle={settle}
 iload vout 0 pwl(0 0.2m {t_up} 0.2m {t_up+1n} 2m {t_down} 2m {t_down+1n} 0.2m)
 

@@ -5,9 +5,9 @@ hybrid LDO start-up: VIN ramped from 0 V in 1 us, reset released at 90% of VIN
 .include common/regulator.spice
 .include ../spice/ldo_ctrl_cosim.spice
 
-* the run resolves a start-up of up to 3.1 us after VIN reaches 90 %; a longer one never settles
-* inside it, so the row fails
-.param clock_delay=2n ramp=1u t_end=4u
+* the run resolves a start-up of up to 1.4 us after VIN reaches 90 %, with 200 ns left to show that
+* the bias has stopped moving; a slower one never settles inside it, so the row fails
+.param clock_delay=2n ramp=1u t_end=2.5u
 .csparam clock_delay={clock_delay}
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vin 0.5
