@@ -4,6 +4,8 @@ Each bench's deck writes its waveforms with wrdata and its timing as 'mark NAME 
 """
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -53,39 +55,79 @@ class Run:
         return measure.sample_instants(first, stop, period, 0.9 * period)
 
 
+# a window counts as settled when the code stays at zero and VOUT moves less than this across it
+SETTLED_MV = 1.0
+
+# the low and high thresholds, and how far inside them a registered flag counts as set in the band
+LOW_THRESHOLD, HIGH_THRESHOLD, TRIP_TOLERANCE = 0.84, 0.96, 0.010
+
+# the largest move of VOUT over the last 100 ns under a forced code that counts as settled
+HELD_DRIFT_MV = 1.0
+
+
+def unsettled(run, start, stop):
+    """Why the regulator has not settled between start and stop (the array code off zero, or VOUT
+    moving by more than SETTLED_MV), or ""."""
+    codes = measure.codes(run.wave, COUNT_PINS, run.clock_instants(start, stop), run.supply)
+    if codes.any():
+        return f"the array code is {measure.distinct(codes)} between {start * 1e9:g} and {stop * 1e9:g} ns"
+    drift = measure.change_mv(run.wave, "v(vout)", start, stop, run.mark("period"))
+    if abs(drift) > SETTLED_MV:
+        return f"VOUT moves {drift:+.2f} mV between {start * 1e9:g} and {stop * 1e9:g} ns"
+    return ""
+
+
+def settled(run, start, stop):
+    if reason := unsettled(run, start, stop):
+        raise WaveformError(f"{reason}, so the regulator has not settled there")
+
+
+def note_unsettled(run, start, stop, what):
+    """Prints why a step did not start from a settled state; its figures stand, since a low flag or a
+    moving code in a specified step is itself what the rows judge."""
+    if reason := unsettled(run, start, stop):
+        print(f"{what} does not start from a settled state: {reason}")
+
+
 def function(run):
     settle = run.mark("settle")
     ends = [run.mark("t_up"), run.mark("t_down"), run.mark("t_end")]
+    for end in ends:
+        settled(run, end - settle, end)
     codes = measure.codes(run.wave, COUNT_PINS, run.clock_instants(0, ends[-1]), run.supply)
     return {"settled_error_mv": [measure.settled_error_mv(run.wave, "v(vout)", end - settle, end) for end in ends],
             "array_steps": [measure.changes(codes)]}
 
 
 def step_events(run, phases):
-    """Droop and overshoot of each up step and the down step 100 ns after it, and the low flags
-    registered from each up step until its down step has settled."""
+    """Droop and overshoot of each up step and the down step 100 ns after it, the lowest VOUT of them
+    all, and the low flags registered from each up step until its down step has settled."""
     before, window = run.mark("before"), run.mark("window")
-    droops, overshoots, low_flags = [], [], 0
+    droops, overshoots, lowest, low_flags = [], [], [], 0
     for phase in range(phases):
         up, down = run.mark(f"up{phase}"), run.mark(f"down{phase}")
+        note_unsettled(run, up - before, up, f"up step {phase}")
         reference = mean(run.wave, "v(vout)", up - before, up)
         droops.append(measure.droop_mv(run.wave, "v(vout)", up, up + window, reference))
         overshoots.append(measure.overshoot_mv(run.wave, "v(vout)", down, down + window, reference))
+        lowest.append(float(numpy.min(run.wave.between(up, down + window)["v(vout)"])))
         low_flags += measure.flags_set(run.wave, "v(flag_lo)", run.clock_instants(up, down + window), run.supply)
-    return droops, overshoots, low_flags
+    return droops, overshoots, min(lowest), low_flags
 
 
 def step(run):
-    droops, overshoots, low_flags = step_events(run, 4)
+    droops, overshoots, _, low_flags = step_events(run, 4)
     # the long dwell at 2 mA: recovery after its up step, overshoot of its settled down step
     before, window = run.mark("before"), run.mark("window")
     up, down, settle = run.mark("up_long"), run.mark("down_long"), run.mark("settle")
+    note_unsettled(run, up - before, up, "the long up step")
     reference = mean(run.wave, "v(vout)", up - before, up)
     droops.append(measure.droop_mv(run.wave, "v(vout)", up, up + window, reference))
-    settled = mean(run.wave, "v(vout)", down - settle, down)
-    overshoots.append(measure.overshoot_mv(run.wave, "v(vout)", down, down + window, settled))
+    note_unsettled(run, down - settle, down, "the down step from 2 mA")
+    level = mean(run.wave, "v(vout)", down - settle, down)
+    overshoots.append(measure.overshoot_mv(run.wave, "v(vout)", down, down + window, level))
     low_flags += measure.flags_set(run.wave, "v(flag_lo)", run.clock_instants(up, down + window), run.supply)
-    recovery = measure.recovery_ns(run.wave, "v(vout)", up, down, settled, 0.015)
+    recovery = measure.recovery_ns(run.wave, "v(vout)", up, down, level, 0.015)
     for phase, (droop, overshoot) in enumerate(zip(droops, overshoots)):
         print(f"event {phase}: droop {droop:.1f} mV, overshoot {overshoot:.1f} mV")
     return {"droop_mv": [measure.worst(droops, "max")], "overshoot_mv": [measure.worst(overshoots, "max")],
@@ -93,31 +135,95 @@ def step(run):
 
 
 def step_short(run):
-    droops, overshoots, low_flags = step_events(run, 2)
+    droops, overshoots, lowest, low_flags = step_events(run, 2)
     for phase, (droop, overshoot) in enumerate(zip(droops, overshoots)):
         print(f"event {phase}: droop {droop:.1f} mV, overshoot {overshoot:.1f} mV")
+
+    # this sample's own low trip level, from the slow ramp at the end of the run
+    start, stop = run.mark("ramp"), run.mark("ramp_end")
+    trip, bound = trip_level(run, "v(flag_lo)", start, stop)
+    if bound:
+        raise WaveformError(f"the low flag is {'already set' if bound == 'start' else 'still clear'} at the ramp's "
+                            f"{bound}, VOUT {trip:.4f} V, so the sample's trip level was not found")
+    print(f"lowest VOUT of the steps {lowest:.4f} V, low trip level {trip:.4f} V")
     return {"droop_mv": [measure.worst(droops, "max")], "overshoot_mv": [measure.worst(overshoots, "max")],
-            "low_flags": [low_flags]}
+            "low_flags": [low_flags], "margin_mv": [(lowest - trip) * 1e3], "low_trip_v": [trip]}
 
 
 def ripple(run):
     start, stop = run.mark("window_start"), run.mark("window_stop")
     codes = measure.codes(run.wave, COUNT_PINS, run.clock_instants(start, stop), run.supply)
-    # the controller's own steps after the forced code is released
-    released = measure.codes(run.wave, COUNT_PINS, run.clock_instants(run.mark("release"), start), run.supply)
-    # the release itself: lowest VOUT against the settled value, and low flags registered meanwhile
-    release, settled = run.mark("release"), mean(run.wave, "v(vout)", start, stop)
-    low_flags = measure.flags_set(run.wave, "v(flag_lo)", run.clock_instants(release, start), run.supply)
     return {"ripple_mvpp": [measure.peak_to_peak_mv(run.wave, "v(vout)", start, stop)],
-            "code_max": [int(codes.max())], "array_steps": [measure.changes(released)],
-            "release_dip_mv": [measure.dip_below_mv(run.wave, "v(vout)", release, start, settled)],
-            "release_low_flags": [low_flags]}
+            "code_max": [int(codes.max())]}
+
+
+CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.S | re.M | re.I)
+
+
+def operating_point(folder, deck="run.sp", timeout=300):
+    """{node: volts} of the run's own deck at its DC operating point, by a second ngspice run with the
+    deck's control block replaced by an op; the netlist and its seed are unchanged, so it is the same
+    mismatch sample. A transient's initial conditions do not apply to an op."""
+    folder = Path(folder)
+    if not (folder / deck).is_file():
+        raise WaveformError(f"{folder / deck}: no deck to take the operating point of")
+    text = (folder / deck).read_text(errors="replace")
+    if len(CONTROL.findall(text)) != 1:
+        raise WaveformError(f"{folder / deck}: needs exactly one control block")
+    op = ".control\nop\nprint v(vout) v(xdut.xanalog.xarray.x0.g)\n.endc"
+    (folder / "op.sp").write_text(CONTROL.sub(lambda match: op, text))
+    try:
+        done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise WaveformError(f"{folder / 'op.sp'}: ngspice did not run: {error}") from None
+    (folder / "op.log").write_text(done.stdout + done.stderr)
+    found = dict(re.findall(r"^(v\([\w.]+\))\s*=\s*(\S+)", done.stdout, re.M))
+    if done.returncode or len(found) != 2 or re.search(r"^\s*error", done.stdout + done.stderr, re.M | re.I):
+        raise WaveformError(f"{folder / 'op.log'}: the operating point failed")
+    return {name: float(value) for name, value in found.items()}
+
+
+def release(run):
+    release, stop, period = run.mark("release"), run.mark("t_end"), run.mark("period")
+    # the analog loop's own settled VOUT at the load, every unit off
+    point = operating_point(run.folder)
+    if point["v(xdut.xanalog.xarray.x0.g)"] < 0.9 * run.supply:
+        raise WaveformError("an array unit is on at the operating point, so it is not the analog loop's own")
+    settled = point["v(vout)"]
+    print(f"the analog loop alone holds VOUT at {settled:.5f} V at the load")
+    drift = measure.change_mv(run.wave, "v(vout)", release - 100e-9, release, period)
+    print(f"VOUT under the forced code moved {drift:+.3f} mV over the last 100 ns before the release")
+    if abs(drift) > HELD_DRIFT_MV:
+        raise WaveformError(f"VOUT moved {drift:+.2f} mV over the last 100 ns under the forced code, "
+                            "so the release does not start from a settled state")
+
+    # samples whose registering edge comes after the release, led by the last forced one
+    instants = run.clock_instants(release - period / 2, stop)
+    codes = measure.codes(run.wave, COUNT_PINS, [instants[0] - period, *instants], run.supply)
+    low = measure.logic_levels(run.wave.at("v(flag_lo)", instants), run.supply)
+    high = measure.logic_levels(run.wave.at("v(flag_hi)", instants), run.supply)
+    errors, moves = measure.follow_rule(codes, low, high, measure.Rule.after_override())
+    print(f"codes after the release: {measure.distinct(codes)}")
+    print(f"count pins against the controller's rule: {errors} departures; moves {moves}")
+
+    figures = {"dip_mv": [measure.dip_below_mv(run.wave, "v(vout)", release, stop, settled)],
+               "low_flags": [int(low.sum())], "array_steps": [measure.changes(codes)], "held_drift_mv": [drift]}
+    window = run.mark("zero_window")
+    if window > 0:
+        tail = measure.codes(run.wave, COUNT_PINS, run.clock_instants(stop - window, stop), run.supply)
+        figures["code_max"] = [int(tail.max())]
+    return figures
 
 
 def startup(run):
     ready = measure.crossing(run.wave, "v(vin)", 0.9 * run.supply, 0, rising=True)
     stop = run.wave.time[-1]
     final = run.wave["v(xdut.xanalog.vbn)"][-1]
+    # the last value stands for the final one only if the bias has stopped moving by then
+    moved = abs(final - run.wave.at("v(xdut.xanalog.vbn)", [stop - 200e-9])[0])
+    if moved > 0.01 * abs(final):
+        raise WaveformError(f"the bias still moves {moved * 1e3:.2f} mV over the last 200 ns, so it has not started up "
+                            f"within the run")
     bias = measure.recovery_ns(run.wave, "v(xdut.xanalog.vbn)", ready, stop, final, 0.05 * abs(final))
     vout = measure.recovery_ns(run.wave, "v(vout)", ready, stop, measure.VOUT_TARGET, 0.030)
     return {"startup_us": [max(bias, vout) * 1e-3]}
@@ -146,51 +252,61 @@ def release_is_bumpless(run):
     return bool(bumpless)
 
 
-def flagged_codes(codes, pins):
-    """The codes sampled while a flag pin is high, led by the code one sample before it first shows,
-    since a flag and the first step that it causes are registered at the same clock edge."""
-    first = int(numpy.argmax(pins))
-    held = pins == 1
-    if first > 0:
-        held[first - 1] = True
-    return codes[held]
+def trip_level(run, pin, start, stop):
+    """VOUT at the clock edge that decided the first flag registered on a ramp from start to stop, and
+    None; or VOUT at the ramp's 'start' or 'end' and that word, where the flag is already set at its
+    start or still clear at its end, so that the trip lies beyond the ramp."""
+    delay, period = run.mark("clock_delay"), run.mark("period")
+    if float(run.wave.at(pin, [start])[0]) > run.supply / 2:
+        return float(run.wave.at("v(vout)", [start])[0]), "start"
+    try:
+        flip = measure.crossing(run.wave, pin, run.supply / 2, start, rising=True)
+    except WaveformError:
+        flip = None
+    # the flag that the ramp's last decision sets is registered half a period later
+    if flip is None or flip > stop + period:
+        return float(run.wave.at("v(vout)", [stop])[0]), "end"
+    decided = measure.decision_instant(flip, delay, period)
+    if decided < start:
+        return float(run.wave.at("v(vout)", [start])[0]), "start"
+    return float(run.wave.at("v(vout)", [decided])[0]), None
 
 
 def flags(run):
-    delay, period = run.mark("clock_delay"), run.mark("period")
+    period, stop = run.mark("period"), run.mark("t_end")
     found = {}
-    for name, pin, threshold, rising, start in (("low_trip_error_mv", "v(flag_lo)", 0.84, False, run.mark("low_ramp")),
-                                                ("high_trip_error_mv", "v(flag_hi)", 0.96, True, run.mark("high_ramp"))):
-        flipped = float(run.wave.at(pin, [start])[0]) > run.supply / 2
-        if flipped == rising:
-            # the flag has already flipped where the ramp starts, so the trip lies beyond the ramp: its
-            # start, 16 to 20 mV from the threshold, is the figure as a bound
-            vout = float(run.wave.at("v(vout)", [start])[0])
-            print(f"{pin} has already flipped at the ramp's start, VOUT {vout:.4f} V: the trip lies beyond it")
-        else:
-            flip = measure.crossing(run.wave, pin, run.supply / 2, start, rising)
-            # the comparator decided at the last rising clock edge before the registered flag moved
-            decided = delay + period * numpy.floor((flip - delay - period / 2) / period)
-            vout = float(run.wave.at("v(vout)", [decided])[0])
-        found[name] = [(vout - threshold) * 1e3]
+    for name, pin, threshold, ramp in (("low_trip_error_mv", "v(flag_lo)", LOW_THRESHOLD, "low_ramp"),
+                                       ("high_trip_error_mv", "v(flag_hi)", HIGH_THRESHOLD, "high_ramp")):
+        trip, bound = trip_level(run, pin, run.mark(ramp), run.mark(f"{ramp}_end"))
+        if bound:
+            # a flag that flips outside its ramp gives VOUT at that end, 15 to 20 mV from the threshold, as its figure
+            print(f"{pin} is {'already set' if bound == 'start' else 'still clear'} at the ramp's {bound}, "
+                  f"VOUT {trip:.4f} V: the trip lies beyond it")
+        found[name] = [(trip - threshold) * 1e3]
 
-    # the count pins while each registered flag holds
-    instants = run.clock_instants(0, run.mark("t_end"))
-    low_pins = measure.codes(run.wave, ["v(flag_lo)"], instants, run.supply)
-    high_pins = measure.codes(run.wave, ["v(flag_hi)"], instants, run.supply)
-    codes = measure.codes(run.wave, COUNT_PINS, instants, run.supply)
-    if not low_pins.any() or not high_pins.any():
-        # the trip figures stand; step_errors is left out, so its row is not measured and fails
-        print("a flag was never registered, so the step rules were not shown and step_errors is left out")
-        return found
-    low, high = flagged_codes(codes, low_pins), flagged_codes(codes, high_pins)
-    print(f"codes while the low flag holds: {measure.distinct(low)}; while the high flag holds: {measure.distinct(high)}")
-    found["step_errors"] = [measure.step_errors(low, high)]
+    # each registered flag against VOUT at the edge that decided it and at the two edges before
+    instants = run.clock_instants(0, stop)
+    low = measure.logic_levels(run.wave.at("v(flag_lo)", instants), run.supply)
+    high = measure.logic_levels(run.wave.at("v(flag_hi)", instants), run.supply)
+    inside = numpy.ones(len(instants), dtype=bool)
+    for edges in range(3):
+        vout = run.wave.at("v(vout)", numpy.clip(instants - (0.9 + edges) * period, 0, None))
+        inside &= measure.inside_band(vout, LOW_THRESHOLD + TRIP_TOLERANCE, HIGH_THRESHOLD - TRIP_TOLERANCE)
+    found["inband_flags"] = [int(numpy.count_nonzero((low | high) & inside))]
+
+    # the count pins against the controller's rule from the reset on, and each of its moves shown
+    codes = measure.codes(run.wave, COUNT_PINS, [instants[0] - period, *instants], run.supply)
+    errors, moves = measure.follow_rule(codes, low, high, measure.Rule())
+    print(f"codes: {measure.distinct(codes)}; departures from the rule {errors}; moves {moves}")
+    unshown = sum(max(0, 2 - count) for count in moves.values())
+    if unshown:
+        print(f"{unshown} moves of the rule were not shown, and each counts as an error")
+    found["step_errors"] = [errors + unshown]
     return found
 
 
 BENCHES = {"function": function, "step": step, "ripple": ripple, "startup": startup, "readback": readback,
-           "flags": flags, "step_short": step_short}
+           "flags": flags, "step_short": step_short, "release": release}
 
 
 def main(arguments):

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from ermquietrail import post
+from ermquietrail import measure, post
 
 SUPPLY = 1.2
 DELAY, PERIOD = 2e-9, 10e-9
@@ -26,101 +26,54 @@ def step_edge(time, at, low, high):
     return numpy.where(time < at, low, high)
 
 
-def test_flags_read_vout_at_the_deciding_clock_edge(tmp_path):
-    time = numpy.linspace(0, 1.2e-6, 120001)
-    vout = numpy.interp(time, [0, 200e-9, 600e-9, 650e-9, 800e-9, 1200e-9], [0.82, 0.82, 0.86, 0.94, 0.94, 0.98])
-    # registered at the falling edge after the comparator's rising edge, 0.2 ns of logic delay
-    flag_lo = step_edge(time, 407.2e-9, SUPPLY, 0.0)
-    flag_hi = step_edge(time, 1007.2e-9, 0.0, SUPPLY)
-    run = write_run(tmp_path, "flags", {"time": time, "v(vout)": vout, "v(flag_lo)": flag_lo, "v(flag_hi)": flag_hi,
-                                        **code_columns(time, flag_codes(time, 2))},
-                    {"low_ramp": 200e-9, "high_ramp": 800e-9, "t_end": 1.2e-6})
-    figures = post.flags(run)
-    assert figures["low_trip_error_mv"][0] == pytest.approx(0.2, abs=0.02)
-    assert figures["high_trip_error_mv"][0] == pytest.approx(0.2, abs=0.02)
-    assert figures["step_errors"] == [0]
-
-
-def test_flags_count_a_halving_by_the_wrong_shift(tmp_path):
-    time = numpy.linspace(0, 1.2e-6, 12001)
-    run = write_run(tmp_path, "flags", {"time": time, "v(vout)": 0.9 + 0 * time,
-                                        "v(flag_lo)": step_edge(time, 407.2e-9, SUPPLY, 0.0),
-                                        "v(flag_hi)": step_edge(time, 1007.2e-9, 0.0, SUPPLY),
-                                        **code_columns(time, flag_codes(time, 4))},
-                    {"low_ramp": 0, "high_ramp": 0, "t_end": 1.2e-6})
-    assert post.flags(run)["step_errors"] == [3]
-
-
-def flag_codes(time, divisor):
-    """Count pins under the rules: up by 4, 8, 16, 16 every other period while the low flag holds from
-    2 ns, then held, and divided by divisor every other period once the high flag is registered at 1007 ns."""
-    cycles = numpy.floor((time - 7.2e-9) / PERIOD).clip(0).astype(int)
-    low = numpy.array([0, 4, 4, 12, 12, 28, 28, 44, 44, 60, 60, 64, 64])
-    code = numpy.where(cycles < len(low), low[cycles.clip(0, len(low) - 1)], 64)
-    code = numpy.where(time > 407.2e-9, 40, code)
-    halvings = numpy.floor((time - 1007.2e-9) / (2 * PERIOD)).clip(0).astype(int)
-    return numpy.where(time > 1007.2e-9, 40 // divisor ** (halvings + 1), code).astype(int)
-
-
-def test_flags_fail_when_a_flag_never_moves(tmp_path):
-    time = numpy.linspace(0, 1.2e-6, 1201)
-    run = write_run(tmp_path, "flags", {"time": time, "v(vout)": 0.9 + 0 * time, "v(flag_lo)": 0 * time,
-                                        "v(flag_hi)": 0 * time}, {"low_ramp": 200e-9, "high_ramp": 800e-9})
-    with pytest.raises(post.WaveformError):
-        post.flags(run)
-
-
-def ramp_run(tmp_path, flag_lo, flag_hi):
-    time = numpy.linspace(0, 1.2e-6, 12001)
-    vout = numpy.interp(time, [0, 200e-9, 600e-9, 650e-9, 800e-9, 1200e-9], [0.82, 0.82, 0.86, 0.94, 0.94, 0.98])
-    return write_run(tmp_path, "flags", {"time": time, "v(vout)": vout, "v(flag_lo)": flag_lo(time),
-                                         "v(flag_hi)": flag_hi(time), **code_columns(time, flag_codes(time, 2))},
-                     {"low_ramp": 200e-9, "high_ramp": 800e-9, "t_end": 1.2e-6})
-
-
-def test_low_flag_clear_at_the_ramp_start_gives_the_start_as_a_bound(tmp_path):
-    # a low threshold under 0.82 V: the flag is never set, so the step rules cannot be shown either
-    run = ramp_run(tmp_path, lambda time: 0 * time, lambda time: step_edge(time, 1007.2e-9, 0.0, SUPPLY))
-    figures = post.flags(run)
-    assert figures["low_trip_error_mv"][0] == pytest.approx(-20.0, abs=0.01)
-    assert figures["high_trip_error_mv"][0] == pytest.approx(0.2, abs=0.02)
-    assert "step_errors" not in figures
-
-
-def test_high_flag_set_at_the_ramp_start_gives_the_start_as_a_bound(tmp_path):
-    # a high flag that is set below 0.96 V and clears above it, as with swapped inputs
-    run = ramp_run(tmp_path, lambda time: step_edge(time, 407.2e-9, SUPPLY, 0.0),
-                   lambda time: step_edge(time, 1007.2e-9, SUPPLY, 0.0))
-    figures = post.flags(run)
-    assert figures["high_trip_error_mv"][0] == pytest.approx(-20.0, abs=0.01)
-    assert figures["low_trip_error_mv"][0] == pytest.approx(0.2, abs=0.02)
-
-
 def code_columns(time, code):
     return {f"v(count{bit})": SUPPLY * ((code >> bit) & 1) for bit in range(7)}
 
 
+def function_run(tmp_path, vout, code):
+    time = numpy.linspace(0, 1.5e-6, 15001)
+    columns = {"time": time, "v(vout)": vout(time), "v(vin)": 1.2 + 0 * time, **code_columns(time, code(time))}
+    return write_run(tmp_path, "function", columns, {"t_up": 300e-9, "t_down": 900e-9, "t_end": 1.5e-6, "settle": 100e-9})
+
+
+def levels(time):
+    return numpy.where(time < 300.5e-9, 0.905, numpy.where(time < 900.5e-9, 0.880, 0.910))
+
+
 def test_function_errors_and_code_changes(tmp_path):
-    time = numpy.linspace(0, 4e-6, 40001)
-    vout = numpy.where(time < 1e-6, 0.905, numpy.where(time < 3e-6, 0.880, 0.910))
-    code = numpy.where((time > 1.01e-6) & (time < 1.2e-6), 4, 0) + numpy.where((time > 1.03e-6) & (time < 1.1e-6), 8, 0)
-    columns = {"time": time, "v(vout)": vout, "v(vin)": 1.2 + 0 * time, **code_columns(time, code.astype(int))}
-    run = write_run(tmp_path, "function", columns, {"t_up": 1e-6, "t_down": 3e-6, "t_end": 4e-6, "settle": 200e-9})
-    figures = post.function(run)
+    def code(time):
+        return (numpy.where((time > 310e-9) & (time < 500e-9), 4, 0)
+                + numpy.where((time > 330e-9) & (time < 400e-9), 8, 0)).astype(int)
+    figures = post.function(function_run(tmp_path, levels, code))
     assert figures["settled_error_mv"] == pytest.approx([5, -20, 10], abs=0.01)
     assert figures["array_steps"] == [4]
 
 
-def test_step_takes_the_worst_of_the_events(tmp_path):
-    time = numpy.linspace(0, 5e-6, 500001)
-    ups = [500e-9, 1000e-9, 1500e-9, 2000e-9]
-    depths = [0.100, 0.130, 0.090, 0.110]
-    rises = [0.050, 0.040, 0.070, 0.060]
+def test_function_refuses_a_window_with_the_array_on(tmp_path):
+    def code(time):
+        return numpy.where((time > 310e-9) & (time < 850e-9), 4, 0).astype(int)
+    with pytest.raises(post.WaveformError):
+        post.function(function_run(tmp_path, levels, code))
+
+
+def test_function_refuses_a_window_where_vout_still_moves(tmp_path):
+    def vout(time):
+        # 3 mV of a 100 ns tail left at the start of the 2 mA window
+        return levels(time) - numpy.where(time > 300e-9, 0.3 * numpy.exp(-(time - 300e-9) / 100e-9), 0)
+    with pytest.raises(post.WaveformError):
+        post.function(function_run(tmp_path, vout, lambda time: 0 * time.astype(int)))
+
+
+@pytest.mark.parametrize("depths", [[0.100, 0.130, 0.090, 0.110], [0.130, 0.110, 0.100, 0.090]])
+def test_step_takes_the_worst_of_the_events(tmp_path, depths):
+    time = numpy.linspace(0, 3e-6, 60001)
+    ups = [150e-9, 650e-9, 1150e-9, 1650e-9]
+    rises = [0.050, 0.040, 0.070, 0.060][:: 1 if depths[0] < 0.11 else -1]
     vout = numpy.full_like(time, 0.9)
     for up, depth, rise in zip(ups, depths, rises):
         vout -= depth * numpy.exp(-((time - up - 20e-9) / 8e-9) ** 2)
         vout += rise * numpy.exp(-((time - up - 120e-9) / 8e-9) ** 2)
-    long_up, long_down = 2500e-9, 4000e-9
+    long_up, long_down = 2150e-9, 2850e-9
     vout -= 0.080 * numpy.exp(-((time - long_up - 20e-9) / 8e-9) ** 2)
     # settles 5 mV low at 2 mA with a 100 ns tail
     after = time > long_up
@@ -129,8 +82,9 @@ def test_step_takes_the_worst_of_the_events(tmp_path):
     marks = {"before": 50e-9, "window": 90e-9, "settle": 200e-9, "up_long": long_up, "down_long": long_down}
     marks |= {f"up{k}": up for k, up in enumerate(ups)} | {f"down{k}": up + 100e-9 for k, up in enumerate(ups)}
     # one low flag registered for three periods in the second event
-    flag_lo = numpy.where((time > 1017.2e-9) & (time < 1047.2e-9), SUPPLY, 0.0)
-    run = write_run(tmp_path, "step", {"time": time, "v(vout)": vout, "v(flag_lo)": flag_lo}, marks)
+    flag_lo = numpy.where((time > 667.2e-9) & (time < 697.2e-9), SUPPLY, 0.0)
+    run = write_run(tmp_path, "step", {"time": time, "v(vout)": vout, "v(flag_lo)": flag_lo,
+                                       **code_columns(time, 0 * time.astype(int))}, marks)
     figures = post.step(run)
     assert figures["droop_mv"][0] == pytest.approx(130, abs=0.5)
     assert figures["overshoot_mv"][0] == pytest.approx(70, abs=0.5)
@@ -149,14 +103,6 @@ def test_release_must_hold_and_step_down_by_one(tmp_path):
     assert not post.release_is_bumpless(run)
 
 
-def test_a_missing_mark_fails(tmp_path):
-    time = numpy.linspace(0, 1e-6, 11)
-    run = write_run(tmp_path, "ripple", {"time": time, "v(vout)": 0.9 + 0 * time, **code_columns(time, 0 * time.astype(int))},
-                    {"window_start": 100e-9, "release": 50e-9})
-    with pytest.raises(post.WaveformError):
-        post.ripple(run)
-
-
 def test_main_fails_on_a_missing_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["ripple"]) == 1
@@ -164,24 +110,266 @@ def test_main_fails_on_a_missing_run(tmp_path, monkeypatch, capsys):
     assert post.main(["nobench"]) == 2
 
 
-def test_ripple_window_and_release_steps(tmp_path):
-    time = numpy.linspace(0, 4e-6, 40001)
-    code = numpy.where(time < 200e-9, 28, numpy.where(time < 260e-9, 14, numpy.where(time < 400e-9, 7, 0))).astype(int)
-    vout = 0.9 + 0.5e-3 * numpy.sin(2 * numpy.pi * 1e6 * time)
-    vout -= 0.008 * numpy.exp(-((time - 1e-6) / 50e-9) ** 2)
-    run = write_run(tmp_path, "ripple", {"time": time, "v(vout)": vout, "v(flag_lo)": 0 * time,
-                                         **code_columns(time, code)},
-                    {"release": 200e-9, "window_start": 2e-6, "window_stop": 4e-6})
-    figures = post.ripple(run)
-    assert figures["release_dip_mv"][0] == pytest.approx(8.0, abs=0.05)
-    assert figures["release_low_flags"] == [0]
-    assert figures["ripple_mvpp"][0] == pytest.approx(1.0, rel=1e-3)
+
+
+def registered(time, decisions, values):
+    """A pin registered at the falling edge after each rising-edge decision, 0.2 ns of logic later."""
+    shown = numpy.searchsorted(decisions + PERIOD / 2 + 0.2e-9, time, side="right")
+    return numpy.concatenate([[values[0] * 0], values])[shown]
+
+
+def clocked(time, vout, low_trip, high_trip, rule, hold_halves=False):
+    """Flag and count pins of a controller under the rule, deciding at each rising edge."""
+    decisions = DELAY + PERIOD * numpy.arange(int((time[-1] - DELAY) / PERIOD) + 1)
+    seen = numpy.interp(decisions, time, vout)
+    low, high = low_trip(seen), high_trip(seen)
+    codes, code = [], 0
+    for flag_lo, flag_hi in zip(low, high):
+        if hold_halves and flag_hi and not flag_lo and rule.held:
+            # a controller that halves a held code, as the first one did
+            rule.held, rule.wait = False, 0
+        code = rule.next(code, bool(flag_lo), bool(flag_hi))
+        codes.append(code)
+    return {"v(flag_lo)": SUPPLY * registered(time, decisions, low.astype(int)),
+            "v(flag_hi)": SUPPLY * registered(time, decisions, high.astype(int)),
+            **code_columns(time, registered(time, decisions, numpy.array(codes)))}
+
+
+FLAG_MARKS = {"low_ramp": 150e-9, "low_ramp_end": 500e-9, "high_ramp": 720e-9, "high_ramp_end": 1070e-9, "t_end": 1120e-9}
+
+
+def flags_vout(time):
+    return numpy.interp(time, [0, 150e-9, 500e-9, 520e-9, 570e-9, 590e-9, 720e-9, 1070e-9, 1120e-9],
+                        [0.86, 0.86, 0.825, 0.98, 0.98, 0.94, 0.94, 0.975, 0.975])
+
+
+def flags_run(tmp_path, low_trip, high_trip, hold_halves=False):
+    time = numpy.linspace(0, 1.12e-6, 22401)
+    vout = flags_vout(time)
+    pins = clocked(time, vout, low_trip, high_trip, measure.Rule(), hold_halves)
+    return write_run(tmp_path, "flags", {"time": time, "v(vout)": vout, **pins}, FLAG_MARKS)
+
+
+def first_decision_vout(trip, falling):
+    """VOUT at the first rising edge on a ramp at which the comparator sees it past trip."""
+    if falling:
+        ramp = DELAY + PERIOD * numpy.arange(15, 51)
+        seen = flags_vout(ramp)
+        return seen[numpy.argmax(seen < trip)]
+    ramp = DELAY + PERIOD * numpy.arange(72, 108)
+    seen = flags_vout(ramp)
+    return seen[numpy.argmax(seen > trip)]
+
+
+def test_flags_read_vout_at_the_deciding_clock_edge(tmp_path):
+    run = flags_run(tmp_path, lambda vout: vout < 0.8423, lambda vout: vout > 0.9637)
+    figures = post.flags(run)
+    assert figures["low_trip_error_mv"][0] == pytest.approx((first_decision_vout(0.8423, True) - 0.84) * 1e3, abs=0.05)
+    assert figures["high_trip_error_mv"][0] == pytest.approx((first_decision_vout(0.9637, False) - 0.96) * 1e3, abs=0.05)
+    assert 1.2 < figures["low_trip_error_mv"][0] < 2.3
+    assert figures["inband_flags"] == [0]
+    assert figures["step_errors"] == [0]
+
+
+def test_flags_count_a_halving_after_a_hold(tmp_path):
+    run = flags_run(tmp_path, lambda vout: vout < 0.8423, lambda vout: vout > 0.9637, hold_halves=True)
+    assert post.flags(run)["step_errors"][0] >= 1
+
+
+def test_swapped_high_comparator_sets_its_flag_inside_the_band(tmp_path):
+    # a high flag that is set below 0.96 V and clear above it
+    run = flags_run(tmp_path, lambda vout: vout < 0.8423, lambda vout: vout < 0.96)
+    figures = post.flags(run)
+    assert figures["inband_flags"][0] > 20
+    assert figures["high_trip_error_mv"][0] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_low_threshold_beyond_the_ramp_gives_its_end_as_a_bound(tmp_path):
+    # a low threshold under 0.82 V: the flag is never set, so the steps are not shown either
+    run = flags_run(tmp_path, lambda vout: vout < 0.8195, lambda vout: vout > 0.9637)
+    figures = post.flags(run)
+    assert figures["low_trip_error_mv"][0] == pytest.approx(-15.0, abs=0.01)
+    assert figures["inband_flags"] == [0]
+    assert figures["step_errors"][0] >= 2
+
+
+def test_flags_fail_on_a_flag_between_levels(tmp_path):
+    time = numpy.linspace(0, 1.12e-6, 1121)
+    run = write_run(tmp_path, "flags", {"time": time, "v(vout)": flags_vout(time), "v(flag_lo)": 0.6 + 0 * time,
+                                        "v(flag_hi)": 0 * time, **code_columns(time, 0 * time.astype(int))},
+                    FLAG_MARKS)
+    with pytest.raises(post.WaveformError):
+        post.flags(run)
+
+
+def test_flags_fail_without_their_ramp_marks(tmp_path):
+    time = numpy.linspace(0, 1.12e-6, 1121)
+    run = write_run(tmp_path, "flags", {"time": time, "v(vout)": flags_vout(time), "v(flag_lo)": 0 * time,
+                                        "v(flag_hi)": 0 * time, **code_columns(time, 0 * time.astype(int))},
+                    {"low_ramp": 150e-9, "high_ramp": 720e-9, "t_end": 1120e-9})
+    with pytest.raises(post.WaveformError):
+        post.flags(run)
+
+
+SHORT_MARKS = {"before": 50e-9, "window": 90e-9, "up0": 152e-9, "up1": 454.5e-9, "down0": 252e-9,
+               "down1": 554.5e-9, "ramp": 694.5e-9, "ramp_end": 1044.5e-9}
+
+
+def short_run(tmp_path, depths, trip):
+    time = numpy.linspace(0, 1.0645e-6, 21291)
+    vout = numpy.full_like(time, 0.9)
+    for up, depth in zip((152e-9, 454.5e-9), depths):
+        vout -= depth * numpy.exp(-((time - up - 20e-9) / 8e-9) ** 2)
+        vout += 0.03 * numpy.exp(-((time - up - 120e-9) / 8e-9) ** 2)
+    ramp = numpy.interp(time, [654.5e-9, 694.5e-9, 1044.5e-9], [0.9, 0.86, 0.825])
+    vout = numpy.where(time > 654.5e-9, ramp, vout)
+    pins = clocked(time, vout, lambda seen: seen < trip, lambda seen: seen > 0.96, measure.Rule())
+    return write_run(tmp_path, "step_short", {"time": time, "v(vout)": vout, **pins}, SHORT_MARKS), time, vout
+
+
+@pytest.mark.parametrize("depths", [(0.052, 0.047), (0.047, 0.052)])
+def test_step_short_margin_against_the_samples_own_trip(tmp_path, depths):
+    run, time, vout = short_run(tmp_path, depths, 0.8433)
+    figures = post.step_short(run)
+    decisions = DELAY + PERIOD * numpy.arange(70, 105)
+    seen = numpy.interp(decisions, time, vout)
+    trip = seen[numpy.argmax(seen < 0.8433)]
+    assert figures["low_trip_v"][0] == pytest.approx(trip, abs=1e-5)
+    assert figures["margin_mv"][0] == pytest.approx((0.9 - 0.052 - trip) * 1e3, abs=0.05)
+    assert figures["droop_mv"][0] == pytest.approx(52, abs=0.1)
+    assert figures["low_flags"] == [0]
+
+
+def test_step_short_margin_is_negative_below_the_trip(tmp_path):
+    run, *_ = short_run(tmp_path, (0.058, 0.050), 0.8452)
+    assert post.step_short(run)["margin_mv"][0] < -2
+
+
+@pytest.mark.parametrize("trip", [0.87, 0.81])
+def test_step_short_fails_when_the_ramp_misses_the_trip(tmp_path, trip):
+    # a flag already set at the ramp's start, or still clear at its end
+    run, *_ = short_run(tmp_path, (0.040, 0.040), trip)
+    with pytest.raises(post.WaveformError):
+        post.step_short(run)
+
+
+RELEASE_MARKS = {"release": 454e-9, "zero_window": 300e-9, "t_end": 1.5e-6}
+
+# a divider that puts VOUT at 0.9013 V, and an array gate held high or low, named as in the regulator
+OPERATING_DECK = """operating point of a divider
+vsupply supply 0 1.2
+rtop supply vout 1k
+rbottom vout 0 {bottom}
+xdut supply dut
+.subckt dut supply
+xanalog supply analog
+.ends
+.subckt analog supply
+xarray supply array
+.ends
+.subckt array supply
+x0 supply unit
+.ends
+.subckt unit supply
+rgate supply g {gate}
+rload g 0 1k
+.ends
+.control
+tran 1n 10n
+.endc
+.end
+"""
+
+
+def operating_deck(folder, gate_ohms=1, bottom=f"{0.9013 / 0.2987}k"):
+    (folder / "run.sp").write_text(OPERATING_DECK.format(bottom=bottom, gate=gate_ohms))
+
+
+def release_run(tmp_path, marks, drift=0.0, dip=0.020):
+    time = numpy.linspace(0, marks["t_end"], int(marks["t_end"] / 50e-12) + 1)
+    release = marks["release"]
+    # 0.9013 V at code zero, 1.04 V under the forced code, a dip after the release and back to 0.9013 V
+    vout = numpy.where(time < 47e-9, 0.9013, 1.04 + drift * (time - release) / 100e-9)
+    after = time > release
+    vout = numpy.where(after, 0.9013 + 0.1387 * numpy.exp(-(time - release) / 10e-9)
+                       - dip * numpy.exp(-((time - release - 200e-9) / 40e-9) ** 2), vout)
+    code = numpy.where(time < 47e-9, 0, 28) - numpy.floor(((time - release - 3e-9) / 25e-9).clip(0, 28)).astype(int)
+    low = numpy.where((time > release + 183e-9) & (time < release + 204e-9), SUPPLY, 0.0)
+    columns = {"time": time, "v(vout)": vout, "v(flag_lo)": low, "v(flag_hi)": 0 * time,
+               **code_columns(time, code.clip(0))}
+    operating_deck(tmp_path)
+    return write_run(tmp_path, "release", columns, marks)
+
+
+def test_release_dip_from_the_analog_loops_settled_vout(tmp_path):
+    figures = post.release(release_run(tmp_path, RELEASE_MARKS))
+    assert figures["dip_mv"][0] == pytest.approx(20.0, abs=0.05)
+    assert figures["low_flags"] == [2]
+    assert figures["array_steps"] == [28]
     assert figures["code_max"] == [0]
-    assert figures["array_steps"] == [2]
 
 
-def test_flagged_codes_start_one_sample_before_the_flag():
-    codes = numpy.array([0, 4, 12, 28, 28, 20, 10])
-    pins = numpy.array([0, 1, 1, 1, 0, 0, 0])
-    assert post.flagged_codes(codes, pins).tolist() == [0, 4, 12, 28]
-    assert post.flagged_codes(codes, numpy.array([0, 0, 0, 0, 1, 1, 1])).tolist() == [28, 28, 20, 10]
+def test_release_without_a_zero_window_gives_no_code_max(tmp_path):
+    figures = post.release(release_run(tmp_path, RELEASE_MARKS | {"zero_window": 0, "t_end": 1.0e-6}))
+    assert "code_max" not in figures
+    assert figures["dip_mv"][0] == pytest.approx(20.0, abs=0.05)
+
+
+def test_release_sees_a_code_left_on_in_its_zero_window(tmp_path):
+    figures = post.release(release_run(tmp_path, RELEASE_MARKS | {"t_end": 1.8e-6, "zero_window": 750e-9}))
+    assert figures["code_max"][0] > 0
+
+
+@pytest.mark.parametrize("drift", [0.002, -0.002])
+def test_release_refuses_a_force_that_has_not_settled(tmp_path, drift):
+    with pytest.raises(post.WaveformError):
+        post.release(release_run(tmp_path, RELEASE_MARKS, drift=drift))
+
+
+def test_release_fails_without_its_zero_window_mark(tmp_path):
+    marks = {key: value for key, value in RELEASE_MARKS.items() if key != "zero_window"}
+    with pytest.raises(post.WaveformError):
+        post.release(release_run(tmp_path, marks))
+
+
+def test_operating_point_of_the_runs_own_deck(tmp_path):
+    operating_deck(tmp_path)
+    point = post.operating_point(tmp_path)
+    assert point["v(vout)"] == pytest.approx(0.9013, abs=1e-5)
+    assert point["v(xdut.xanalog.xarray.x0.g)"] == pytest.approx(1.2 * 1000 / 1001, abs=1e-4)
+
+
+def test_release_refuses_an_operating_point_with_a_unit_on(tmp_path):
+    run = release_run(tmp_path, RELEASE_MARKS)
+    operating_deck(tmp_path, gate_ohms="10k")
+    with pytest.raises(post.WaveformError):
+        post.release(run)
+
+
+@pytest.mark.parametrize("text", [None, "garbled deck\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n",
+                                  "no node vout\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"])
+def test_operating_point_fails_on_a_missing_or_garbled_deck(tmp_path, text):
+    if text:
+        (tmp_path / "run.sp").write_text(text)
+    with pytest.raises(post.WaveformError):
+        post.operating_point(tmp_path)
+
+
+def startup_run(tmp_path, bias_tau):
+    time = numpy.linspace(0, 2.5e-6, 5001)
+    vin = numpy.interp(time, [0, 1e-6], [0, SUPPLY])
+    bias = numpy.where(time < 0.9e-6, 0, 0.6 * (1 - numpy.exp(-(time - 0.9e-6) / bias_tau)))
+    vout = numpy.where(time < 0.9e-6, 0, 0.9 * (1 - numpy.exp(-(time - 0.9e-6) / 150e-9)))
+    return write_run(tmp_path, "startup", {"time": time, "v(vin)": vin, "v(vout)": vout,
+                                           "v(xdut.xanalog.vbn)": bias}, {})
+
+
+def test_startup_is_the_later_of_bias_and_vout(tmp_path):
+    figures = post.startup(startup_run(tmp_path, 100e-9))
+    # VOUT within 30 mV of 0.9 V at 150 ns times ln(30), later than the bias's 100 ns times ln(20)
+    assert figures["startup_us"][0] == pytest.approx(0.150 * numpy.log(30), abs=0.003)
+
+
+def test_startup_fails_while_the_bias_still_moves(tmp_path):
+    with pytest.raises(post.WaveformError):
+        post.startup(startup_run(tmp_path, 600e-9))
