@@ -1,8 +1,8 @@
 * operating point check of a frozen code: clock running, VOUT within 30 mV of 0.9 V, both flags
 * clear, and the pass device carrying at least 0.1 mA (the load and the ladder less the array units,
 * each unit as the probe unit carries it at 0.9 V)
-tran 1n 300n
-meas tran vout_op avg v(vout) from=200n to=300n
+tran 1n 150n
+meas tran vout_op avg v(vout) from=100n to=150n
 let last = length(v(vout)) - 1
 let vdd_now = v(supply)[last]
 * both ladder strings, 103 kohm and 403 kohm, in parallel
