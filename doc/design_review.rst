@@ -59,15 +59,15 @@ run that ``.ci/run`` made in a fresh clone.
        still on was never measured.
      - serious
      - R was first 4, and is now 11 after the second round (row 21). Overshoot is taken after a down step 100 ns after each up step and after a long dwell at
-       2 mA, and the worse is reported. The ripple window opens after the release.
-     - ``step`` and ``ripple`` benches. Bench run times are in ``doc/throughput.rst``.
+       2 mA, and the worse is reported. A forced code is released in a bench of its own.
+     - ``step`` and ``release`` benches. Bench run times are in ``doc/throughput.rst``.
    * - 6
      - Releasing units one at a time can walk a settled VOUT into a threshold with worst-case offsets.
      - serious
      - Release budget of 10 mV per corner; the unit current spread may be limited by the driver.
      - ``make model-map`` over plus and minus three sigma of OTA and comparator offset at each corner:
        no limit cycle for R from 2 to 16 (``doc/model.rst``, where the model's release dips are also
-       shown to disagree with the ripple bench's). The step run at fast_hot with VREF shifted is not built.
+       shown to disagree with the transistors'). The step run at fast_hot with VREF shifted is not built.
    * - 7
      - With the code register clock-gated at zero, OVERRIDE could not load it, and a bypass multiplexer
        would drop a forced code on release. Comparator latches could be sampled before they resolve.
@@ -110,12 +110,11 @@ run that ``.ci/run`` made in a fresh clone.
      - The ripple run starts settled with code zero, so it cannot see a limit cycle after a
        disturbance at fast_hot, where a code above the load halves and steps again.
      - serious
-     - Each ripple run starts with OVERRIDE forcing code 28, above a 1 mA load at every corner, and
-       releases it at 150 ns. The window opens at 3.7 us, after the slowest release at 11 periods a
-       unit and five recovery
-       time constants, and the highest code in the window is a row of the project's own
-       (``ripple_code``, at most 0).
-     - ``ripple`` bench at every corner and with mismatch.
+     - The release bench holds code 28, above a 1 mA load at every corner, until VOUT has settled
+       under it, releases it, and runs until 300 ns after the code has come back to zero. The
+       highest code in those 300 ns is a row of the project's own (``ripple_code``, at most 0).
+     - ``release`` bench at every corner; ``ripple`` bench from the code-zero operating point at
+       every corner and with mismatch.
    * - 14
      - The droop, overshoot and PSRR rows bind the extracted core, but no bench puts the extraction
        into the whole regulator.
@@ -205,9 +204,11 @@ schematic netlists; a regulator figure says "extracted core" where the drawn cor
      - serious
      - A clamp holds the OTA output near the level at which the buffer's input device stops, and the
        release is paced at one unit every 11 clock periods.
-     - ``ripple`` bench: release dip 24.0 mV at tt (24.5 to 44.0 mV over five mismatch samples, schematic
-       core) and 1.6 mV at slow_cold (1.6 to 9.4 mV over five samples, extracted core), no low flag
-       (rows ``release_low_flags`` and ``release_low_flags_mismatch``). The 10 mV aim is not met at tt.
+     - ``ripple`` bench of the time, which released code 28 150 ns after forcing it: release dip
+       24.0 mV at tt (24.5 to 44.0 mV over five mismatch samples, schematic core) and 1.6 mV at
+       slow_cold (1.6 to 9.4 mV over five samples, extracted core), no low flag. The release bench
+       now releases the code from its settled forced state (rows ``release_dip``,
+       ``release_low_flags`` and their mismatch forms, ``doc/notes/release-halving-from-held-code.md``).
    * - 22
      - No single overload level works at every corner, and a sustained overload makes the array cycle.
      - serious

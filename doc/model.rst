@@ -177,13 +177,14 @@ from it.
 Where the model and the transistors disagree
 --------------------------------------------
 
-The release dip. The ripple bench forces code 28 at 1 mA and releases it, as the map does. The
+The release dip. The ripple bench of commit 678be9e forced code 28 at 1 mA and released it 150 ns
+later, as the map does; the release bench now releases the code from its settled forced state. The
 dip below the settled VOUT in the sign-off run of commit 678be9e was 26.8, 1.6 and 52.5 mV at tt,
 slow_cold and fast_hot; the model gives 58, 12 and 59 mV. The release drives the OTA to the end of
 its range and cuts the pass device off, and the model's OTA is a small-signal one that returns along
 its static curve, so it does not follow the transistors' recovery from the clamp. The map's
-release figures are therefore a coarse guide, and the transistor ripple bench, with its
-release_low_flags rows, is what holds the release to the specification.
+release figures are therefore a coarse guide, and the transistor release bench, with its
+release_dip and release_low_flags rows, is what holds the release to the specification.
 
 The step droop agrees within 6 % at every corner. The model and the transistors share the
 small-signal loop there, and the largest difference comes from the first 10 ns of the buffer's
