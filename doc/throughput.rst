@@ -33,13 +33,117 @@ and ``rshunt=1e12``. The small-signal and DC benches, which use the analog block
 ``reltol`` to 1e-4 in their own fixture. Every bench uses a print step of 1 ns, since a smaller print
 step caps ngspice's time step as well.
 
-With these settings the whole regulator runs at about 1.2 to 1.5 CPU minutes per microsecond, so
-the longest transients (step, 4.4 us, and start-up, 6 us) stay inside the 10 CPU minutes allowed
-for one transistor run. The ripple bench starts with a forced code, waits 2 us for the release and
-measures for 2 us more.
+With these settings the whole regulator runs at about 1.2 CPU minutes per microsecond while it sits
+at a settled code (the ripple window) and at 1.6 to 1.9 while loads step or the array moves, so
+every transient starts from an operating point and ends where its figure is decided.
 
-Bench CPU times
----------------
+Bench lengths
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Length of one run
+     - Start and end
+   * - ripple
+     - 2.40 us
+     - the code-zero operating point at 1 mA; the window opens after the reset and five time
+       constants of the OTA's R-C branch (397 ns) and lasts 2 us
+   * - release, code 28
+     - 3.95 us
+     - VOUT starts at the frozen-code operating point and the force settles for 400 ns; the run
+       ends 300 ns after the slowest release to zero (28 units 110 ns apart at slow_cold)
+   * - release, code 40, and code 28 in the mismatch samples
+     - 1.65 and 1.15 us
+     - the same start; the run ends 1.2 or 0.7 us after the release, once the high-flag phase and the
+       analog loop's take-over are over. Only code 28 at the three corners runs down to zero, for
+       the code_max window
+   * - step
+     - 2.96 us
+     - four up steps from the settled 0.2 mA state 502.5 ns apart, each with its down step 100 ns
+       later, and a 700 ns dwell at 2 mA that ends in the settled down step
+   * - step_short
+     - 1.06 us
+     - two up steps with their down steps 200 ns apart, then the low trip ramp (350 ns)
+   * - function
+     - 1.5 us
+     - 0.2, 2 and 0.2 mA, each read over its last 100 ns, 500 ns after its edge; the post refuses a
+       window in which the code is not zero or VOUT still moves by 1 mV
+   * - startup
+     - 2.5 us
+     - the VIN ramp of 1 us; start-ups of up to 1.4 us after VIN reaches 90 % are resolved, a slower
+       one fails the row
+   * - flags
+     - 1.12 us
+     - two 350 ns ramps outward from inside the band, with the halving and the hold between them
+   * - dcerr
+     - 2 x 120 ns
+     - each load from its operating point, averaged over six clock periods after 60 ns
+
+CPU budget
+----------
+
+The measured column is user plus system time of ``signoff sim -j 1`` for one bench at one corner on
+this 8-core machine, while other simulations shared it, so a figure can be 15 % off. The decks are
+those of the commits named; the estimate multiplies each run by the number of runs that the rows ask
+for. The plan's budget is for all corners and samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Plan
+     - Measured
+     - Estimate, all runs
+   * - function and step, three corners
+     - 27
+     - function 157 s and step 291 s at tt (0b0918a)
+     - 22.4
+   * - step_short, five samples at tt and five at slow_cold
+     - 20
+     - 1251 s for the ten samples, two at a time (6a0efbe)
+     - 20.9
+   * - ripple windows, three corners and five samples
+     - 15
+     - 187 s at tt (d4c20c8)
+     - 24.9
+   * - release, three corners and two codes, and five samples
+     - 10
+     - code 28 to zero 425 s at slow_cold (69235ab); code 28 stopped 0.7 us after the release
+       140 s at tt (6a0efbe)
+     - 42 (three runs of code 28 to zero, three of code 40 at about 185 s, five samples at 140 s)
+   * - dcerr, 30 runs
+     - 12
+     - 52 s for two samples at tt and 1.1 V (a8a7563)
+     - 13
+   * - startup, stability, iq, noise, psrr, readback, flags
+     - 29
+     - startup 187 s and stability 121 s at tt (a8a7563), flags 123 s (6a0efbe); iq, noise, psrr
+       and readback as in the run of 0acbae6
+     - 33
+   * - model bench
+     - 10
+     - 314 s in the run of 0acbae6, not changed here
+     - 5
+   * - build, flow, tests, faults, drawn blocks
+     - 15
+     - not measured here
+     - 15
+   * - total
+     - 150
+     -
+     - 177
+
+The estimate misses the 150 CPU minutes by about 27, through the ripple windows and the release.
+The ripple's 2 us window at 1 mA is the specification's, at eight runs. The release runs its code 28
+down to zero at each corner, which takes 11 clock periods a unit for about 25 units, 3.5 us on its
+own, so that the highest code after the release has ended can be shown; the plan's 1.5 us of release
+does not reach code zero. The longest single run is the release of code 28 at slow_cold, 7.1 CPU
+minutes. The whole ``.ci/run`` was not run, so its time is not measured here.
+
+Bench CPU times of commit 0acbae6
+---------------------------------
 
 Wall time of each run in the sign-off run that ``.ci/run`` made on 2026-12-23 in a fresh clone of
 commit 0acbae6, with the drawn core's extraction in every bench (``signoff run

@@ -107,6 +107,15 @@ model with a transistor step at each corner (`doc/model.rst`); the logic rows ru
 | step_short_low_flags | at most 0 flags | 0 flags | tt sample 1 | extracted core, other blocks schematic | pass |
 | flag_steps | at most 0 codes | 0 codes | tt | extracted core, other blocks schematic | pass |
 
+The table comes from the benches of commit 0acbae6. Since then the ripple bench measures from the
+code-zero operating point at 1 mA, and a forced code is released from its settled state in a bench
+of its own, `benches/release.sp`, which now carries release_acts_tt, ripple_code, release_low_flags
+and release_low_flags_mismatch and the new rows release_dip and release_dip_mismatch. The step_short
+samples also run at slow_cold, each judged against its own low trip level (step_margin), droop_band
+holds the step's droop to 40 mV, and the flags bench ramps outward from inside the band and counts
+flags set inside it (flag_inband). The rows that these benches do not meet yet are listed with their
+figures in `signoff/pending`, and the bench lengths and CPU times are in `doc/throughput.rst`.
+
 The row `array_acts_tt` stays a listed miss, because a specified step stays inside the band by
 design. The drawn core on its own (`signoff/ldo_core.toml`) passes DRC and LVS with an area of
 15,355 um2, and its input offset in closed loop lies within ±3.6 mV over 20 mismatch samples. Every
@@ -119,7 +128,7 @@ Verilog, Yosys and the ihp-sg13g2 kit under `PDK_ROOT`, as the machine provides 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, builds the controller's views, and runs the whole regulator at the typical corner through the function and step benches, printing their figures; it exits non-zero while a row of those benches is missed at tt (now the project's own row array_acts_tt, listed in `signoff/pending`) |
+| `make` | netlists the leaf schematics, builds the controller's views, and runs the whole regulator at the typical corner through the function and step benches, printing their figures; it exits non-zero while a row of those benches is missed at tt (now array_acts_tt and droop_band, listed in `signoff/pending`) |
 | `make test` | builds everything (the controller's OpenROAD flow too), runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests need and calls `make test`.
