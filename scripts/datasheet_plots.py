@@ -68,7 +68,9 @@ def step(root, runs, out):
     for corner, run in runs:
         wave = waveform.read(run / "step.data")
         before, settle, up, down = marks(run, "before", "settle", "up_long", "down_long")
-        curves.append((corner, run, [(edge, wave.between(edge - before, edge + settle)) for edge in (up, down)]))
+        # the run ends 100 ns after the settled down step, where its overshoot is decided
+        curves.append((corner, run, [(edge, wave.between(edge - before, min(edge + settle, wave.time[-1])))
+                                     for edge in (up, down)]))
 
     fig, axes = figure(1, 2, sharey=True)
     for corner, run, parts in curves:
