@@ -61,8 +61,9 @@ SETTLED_MV = 1.0
 # the low and high thresholds, and how far inside them a registered flag counts as set in the band
 LOW_THRESHOLD, HIGH_THRESHOLD, TRIP_TOLERANCE = 0.84, 0.96, 0.010
 
-# the largest move of VOUT over the last 100 ns under a forced code that counts as settled
-HELD_DRIFT_MV = 1.0
+# the largest move of VOUT over the last 100 ns under a forced code that counts as settled; the
+# mismatch samples start from the nominal frozen-code VOUT and keep up to 0.9 mV of it at the release
+HELD_DRIFT_MV = 2.0
 
 
 def unsettled(run, start, stop):

@@ -320,7 +320,7 @@ def test_release_sees_a_code_left_on_in_its_zero_window(tmp_path):
     assert figures["code_max"][0] > 0
 
 
-@pytest.mark.parametrize("drift", [0.002, -0.002])
+@pytest.mark.parametrize("drift", [0.003, -0.003])
 def test_release_refuses_a_force_that_has_not_settled(tmp_path, drift):
     with pytest.raises(post.WaveformError):
         post.release(release_run(tmp_path, RELEASE_MARKS, drift=drift))

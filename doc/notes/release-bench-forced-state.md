@@ -20,7 +20,8 @@ slow_cold and fast_hot, in copies of `benches/release.sp` run by hand (not kept)
 The deck takes the third way. The frozen-code values come from the noise bench's operating point
 check at code 28 and 40 and 1 mA (0.906, 1.041 and 1.197 V for code 28, 0.989, 1.106 and 1.240 V
 for code 40, at slow_cold, tt and fast_hot). The post refuses a run whose VOUT moved by more than
-1 mV over the last 100 ns before the release.
+2 mV over the last 100 ns before the release; the five tt mismatch samples, which start from the
+nominal value, moved -0.88 to +0.94 mV.
 
 The dip is measured from the analog loop's own settled VOUT at 1 mA, which could not come from an
 operating point in the same run. The co-simulated controller runs once per ngspice process: a
