@@ -110,18 +110,18 @@ for. The plan's budget is for all corners and samples.
      - 24.9
    * - release, three corners and two codes, and five samples
      - 10
-     - code 28 to zero 425 s at slow_cold (69235ab); code 28 stopped 0.7 us after the release
-       140 s at tt (6a0efbe)
-     - 42 (three runs of code 28 to zero, three of code 40 at about 185 s, five samples at 140 s)
+     - code 28 to zero 425 s at slow_cold (69235ab) and about 400 s at tt, code 40 180 s at tt
+       (2cf90d1); code 28 in the five mismatch samples 133 to 150 s each (ca917ed)
+     - 41
    * - dcerr, 30 runs
      - 12
      - 52 s for two samples at tt and 1.1 V (a8a7563)
      - 13
    * - startup, stability, iq, noise, psrr, readback, flags
      - 29
-     - startup 187 s and stability 121 s at tt (a8a7563), flags 123 s (6a0efbe); iq, noise, psrr
-       and readback as in the run of 0acbae6
-     - 33
+     - startup 187 s (0b0918a), stability 121 s (a8a7563), noise and psrr 47 s together
+       (2cf90d1), flags 123 s (6a0efbe), all at tt; iq and readback as in the run of 0acbae6
+     - 31
    * - model bench
      - 10
      - 314 s in the run of 0acbae6, not changed here
@@ -133,9 +133,9 @@ for. The plan's budget is for all corners and samples.
    * - total
      - 150
      -
-     - 177
+     - 174
 
-The estimate misses the 150 CPU minutes by about 27, through the ripple windows and the release.
+The estimate misses the 150 CPU minutes by about 24, through the ripple windows and the release.
 The ripple's 2 us window at 1 mA is the specification's, at eight runs. The release runs its code 28
 down to zero at each corner, which takes 11 clock periods a unit for about 25 units, 3.5 us on its
 own, so that the highest code after the release has ended can be shown; the plan's 1.5 us of release

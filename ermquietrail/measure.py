@@ -118,7 +118,7 @@ def distinct(sequence):
     return [value for index, value in enumerate(sequence) if index == 0 or value != sequence[index - 1]]
 
 
-# the controller's rule, with the parameters that rtl/ldo_ctrl.sv is built with
+# the controller's rule with its parameters S0, SMAX, D, R, W and P, pinned here rather than read from the rtl
 FIRST_STEP, LARGEST_STEP, HOLD, RELEASE, WAIT, PACE = 4, 16, 8, 11, 1, 5
 UNITS = 64
 
