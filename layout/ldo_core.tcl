@@ -25,8 +25,8 @@ array set device {
     returnout  {pmos 2.5  0.13 2  t    gate VIN}
     standing   {pmos 44   2    5  VBP  gate VIN}
     clampbias  {pmos 4    2    1  VBP  c    VIN}
-    clampdiode {nmos 4    0.2  1  c    c    d}
-    clamp      {nmos 8    0.2  2  c    VIN  ota}
+    clampdiode {nmos 2    0.2  1  c    c    d}
+    clamp      {nmos 8    0.2  4  c    VIN  nz}
     pass       {pmos 140  0.13 28 gate VOUT VIN}
 }
 
@@ -72,7 +72,7 @@ set rows {
     cas      VSS   right {casp*2 | casn*2}
     bufn     VSS   right {drive replica*2}
     mirn     VSS   right {sensein senseout}
-    clamps   VSS   right {clampdiode | clamp*2}
+    clamps   VSS   right {clampdiode | clamp*4}
     vcnn     VSS   right {vcnn}
     vcnb     VSS   right {vcnb}
 }
@@ -80,7 +80,7 @@ set rows {
 # R-C branch: model, total width and length, rppd segments in series or cap_cmim units a side,
 # the two nets (a capacitor's top plate first), and the row that it is placed beside or over
 array set passive {
-    rz  {rppd 0.5  52   4  ota nz  beside bufn}
+    rz  {rppd 0.5  55   4  ota nz  beside bufn}
     cz  {cmim 44.7 44.7 2  nz  VSS over   sink1}
 }
 

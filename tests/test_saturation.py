@@ -29,12 +29,13 @@ def log(devices, margins, vout=0.9):
 def test_devices_and_roles():
     devices = {device.path: device for device in found()}
     assert sorted(devices) == ["xbias.xm1", "xbias.xm6", "xcore.xbuf.xm1", "xcore.xbuf.xm11",
-                               "xcore.xota.xm11", "xcore.xota.xm5", "xcore.xota.xm7", "xcore.xpass.xm1"]
+                               "xcore.xbuf.xm9", "xcore.xota.xm11", "xcore.xota.xm5", "xcore.xota.xm7", "xcore.xpass.xm1"]
     assert devices["xcore.xpass.xm1"].block == "pass_pmos"
     assert devices["xcore.xpass.xm1"].probe("vsat") == "@n.xcore.xpass.xm1.nsg13_lv_pmos[vsat]"
     roles = {path: saturation.role(device, "0.2m") for path, device in devices.items()}
     assert roles["xcore.xota.xm11"] == "diode"
     assert roles["xcore.xbuf.xm11"] == "exempt"
+    assert roles["xcore.xbuf.xm9"] == "exempt"
     assert roles["xbias.xm6"] == "bias"
     assert roles["xcore.xpass.xm1"] == "judged"
     assert saturation.role(devices["xcore.xpass.xm1"], "2m") == "dropout"

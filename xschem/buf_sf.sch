@@ -8,8 +8,9 @@ C {iopin.sym} -700 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -700 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -120 0 0 {name=p3 lab=IN}
 C {opin.sym} -700 -80 0 0 {name=p4 lab=OUT}
-C {ipin.sym} -700 -40 0 0 {name=p5 lab=VBN}
-C {ipin.sym} -700 0 0 0 {name=p6 lab=VBP}
+C {ipin.sym} -700 -40 0 0 {name=p7 lab=HOLD}
+C {ipin.sym} -700 0 0 0 {name=p5 lab=VBN}
+C {ipin.sym} -700 40 0 0 {name=p6 lab=VBP}
 T {ports} -720 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {input, pulls the pass gate down} 60 80 0 0 0.2 0.2 {}
@@ -76,12 +77,12 @@ C {lab_pin.sym} 460 -160 0 1 {name=l27 lab=t}
 T {shunt loop, senses the pass gate and returns its current} 160 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {one bias unit} 660 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M10 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M10 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {puts the clamp gate one VGS above M12} 660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M12 l=0.2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1's replica at a twentieth of its no-load density} 660 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M11 l=0.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {wide, holds IN about 0.25 V below M1's no-load level while the OTA sinks its whole tail} 860 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M11 l=0.2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the R-C branch (HOLD) about 0.15 V below M1's no-load level, so a forced code cannot wind it up} 860 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 1 {name=l28 lab=VIN}
 C {lab_pin.sym} 620 -100 0 1 {name=l29 lab=VIN}
 C {lab_pin.sym} 580 -100 0 0 {name=l30 lab=VBP}
@@ -103,7 +104,7 @@ N 580 200 560 200 {lab=}
 N 560 200 560 130 {lab=}
 N 560 130 620 130 {lab=}
 C {lab_pin.sym} 820 30 0 1 {name=l35 lab=VIN}
-C {lab_pin.sym} 820 90 0 1 {name=l36 lab=IN}
+C {lab_pin.sym} 820 90 0 1 {name=l36 lab=HOLD}
 C {lab_pin.sym} 700 -20 0 1 {name=l37 lab=c}
 C {lab_pin.sym} 620 130 0 1 {name=l38 lab=d}
 T {input clamp} 560 -220 0 0 0.2 0.2 {}

@@ -9,8 +9,9 @@ C {iopin.sym} -600 -400 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -360 0 0 {name=p3 lab=INP}
 C {ipin.sym} -600 -320 0 0 {name=p4 lab=INN}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=OUT}
-C {ipin.sym} -600 -240 0 0 {name=p6 lab=VBN}
-C {ipin.sym} -600 -200 0 0 {name=p7 lab=VBP}
+C {opin.sym} -600 -240 0 0 {name=p8 lab=NZ}
+C {ipin.sym} -600 -200 0 0 {name=p6 lab=VBN}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=VBP}
 T {ports} -620 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tail, twelve bias units} 60 -420 0 0 0.2 0.2 {}
@@ -68,14 +69,14 @@ N -240 -350 280 -350 {lab=}
 N 280 -350 280 -400 {lab=}
 N 320 -370 320 -200 {lab=}
 N 320 -200 320 -90 {lab=}
-C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=R1 w=0.5e-6 l=52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {26 kohm sets the mid-band gain: more lowers the droop and the phase margin at fast_hot} 520 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=R1 w=0.5e-6 l=55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {27.5 kohm sets the mid-band gain: more lowers the droop and the phase margin at fast_hot} 520 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 -60 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
-T {3 pF, zero well below the crossover} 520 -80 0 0 0.2 0.2 {}
+T {3 pF, zero well below the crossover; NZ goes to the buffer's clamp} 520 -80 0 0 0.2 0.2 {}
 N 320 -200 480 -200 {lab=}
 N 480 -200 560 -200 {lab=}
 C {lab_pin.sym} 560 -200 0 1 {name=l29 lab=OUT}
-N 480 -140 480 -90 {lab=nz}
+N 480 -140 480 -90 {lab=NZ}
 C {lab_pin.sym} 480 -30 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M10 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -260 0 0 {name=M11 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -102,4 +103,4 @@ C {lab_pin.sym} 20 -320 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} -80 0 0 1 {name=l38 lab=f1}
 C {lab_pin.sym} 160 0 0 1 {name=l39 lab=f2}
 C {lab_pin.sym} -240 -350 0 1 {name=l40 lab=x}
-C {lab_pin.sym} 480 -90 0 1 {name=l41 lab=nz}
+C {lab_pin.sym} 480 -90 0 1 {name=l41 lab=NZ}

@@ -6,6 +6,7 @@ XR1 OUT nz VSS rppd w=0.5e-6 l=50e-6 m=1 b=0
 .ends
 .subckt buf_sf VIN VSS IN OUT VBN VBP
 XM1 OUT IN VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 m=1
+XM9 c VBP VIN VIN sg13_lv_pmos w=4u l=2u ng=1 m=1
 XM11 VIN c IN VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 .ends
 .subckt pass_pmos VIN G VOUT
