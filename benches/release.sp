@@ -15,9 +15,9 @@ hybrid LDO release: a forced code held at 1 mA until VOUT has settled, then hand
 * code 28 runs its release down to zero and 300 ns beyond, for the code_max window (3.5 us: the
 * slowest, at slow_cold, holds 28 units and releases them 110 ns apart). Code 40, and code 28 with
 * to_zero=0 for the mismatch samples, stop once the high-flag phase and the analog loop's take-over
-* are over, 1.2 and 0.7 us after the release
+* are over, 2.0 and 0.7 us after the release (code 40 steps down one unit every 50 ns for about 1 us)
 .param to_zero={code == 28}
-.param after={to_zero ? 3.5u : code == 40 ? 1.2u : 0.7u} zero_window={to_zero ? 300n : 0} t_end={release+after}
+.param after={to_zero ? 3.5u : code == 40 ? 2.0u : 0.7u} zero_window={to_zero ? 300n : 0} t_end={release+after}
 .csparam clock_delay={clock_delay} code={code} load_on={load_on} release={release} zero_window={zero_window} t_end={t_end}
 
 voverride override_level 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)

@@ -105,12 +105,42 @@ Operation
 
 At reset the code is zero and the analog loop alone holds VOUT. The comparators decide on the
 rising edge of CLK and the controller acts on the falling edge. While the low flag is set the code
-rises by 4, 8 and then 16 units a cycle, with one cycle of wait after each step; while the high
-flag is set the code is halved every cycle. With both flags clear the code is held for 8 cycles
-and then released one unit every 11 cycles. With OVERRIDE asserted the code loads
+rises by 4, 8 and then 16 units a cycle, with one cycle of wait after each step. While the high
+flag is set after such step-ups the code is halved every cycle. A high flag that follows a hold
+(a code released from OVERRIDE, or a code whose release has begun) steps the code down one unit
+every 5 cycles instead, because a halving from a held code drops more current than the analog
+loop, recovering from its clamp, can take over. With both flags clear the code is held for 8
+cycles and then released one unit every 11 cycles. With OVERRIDE asserted the code loads
 min(CODE_IN, 64) every cycle, and on its release the controller continues from the forced code
 with its hold and release. Every controller register except the two flag registers is
 clock-gated while OVERRIDE is low, both flags are clear and the code is zero.
+
+Forced codes
+------------
+
+OVERRIDE is a test mode. A forced code above the load is not a regulating state: the units carry
+more than the load, the pass device cuts off, the OTA rests on its clamp and VOUT rises until the
+units' own VSD limits them. The release bench starts from these held states at 1 mA, with VOUT at
+the frozen-code operating point tabled in ``benches/release.sp``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Forced code
+     - slow_cold
+     - tt
+     - fast_hot
+   * - 28
+     - 0.906 V
+     - 1.041 V
+     - 1.197 V
+   * - 40
+     - 0.989 V
+     - 1.106 V
+     - 1.240 V
+
+A digital load on VOUT must tolerate these levels while a code above its current is forced, or the
+forced code must be chosen below the load's unit count (about 25 units at 1 mA).
 
 Results
 -------

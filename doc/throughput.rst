@@ -56,7 +56,7 @@ Bench lengths
        ends 300 ns after the slowest release to zero (28 units 110 ns apart at slow_cold)
    * - release, code 40, and code 28 in the mismatch samples
      - 1.65 and 1.15 us
-     - the same start; the run ends 1.2 or 0.7 us after the release, once the high-flag phase and the
+     - the same start; the run ends 2.0 or 0.7 us after the release, once the high-flag phase and the
        analog loop's take-over are over. Only code 28 at the three corners runs down to zero, for
        the code_max window
    * - step
