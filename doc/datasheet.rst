@@ -7,7 +7,7 @@ Description
 The hybrid LDO supplies 0.9 V at 0.2 to 2 mA to a digital domain from a 1.1 to 1.32 V rail, on
 IHP SG13G2 with sg13_lv devices only, over -20 to 85 C. Two loops share one output node and a
 200 pF cap_cmim bank and are separated by voltage error. An analog loop (folded-cascode OTA,
-shunt-feedback buffer and a 100 um pass PMOS) regulates alone while VOUT lies between 0.84 and
+shunt-feedback buffer and a 140 um pass PMOS) regulates alone while VOUT lies between 0.84 and
 0.96 V. Outside that band one of two clocked comparators sets a flag, and a 100 MHz controller
 steps a 64-unit PMOS array until VOUT returns; back inside the band the controller holds the
 code for 8 cycles and releases one unit every 11 cycles. Specified load steps stay inside the
@@ -202,7 +202,7 @@ buffer's input device (buf_sf xm1) 16.8 mV at 2 mA, so they miss the row too.
 Area
 ----
 
-The drawn core, ldo_core, measures 8,200 um2 (``signoff run signoff/ldo_core.toml``, DRC clean,
+The drawn core, ldo_core, measures 7,957 um2 (``signoff run signoff/ldo_core.toml``, DRC clean,
 LVS match). The rest of the regulator is not drawn. Its largest part is the 200 pF output bank, which at the
 kit's 1.5 fF/um2 of cap_cmim needs about 0.134 mm2; that is an estimate from the schematic's
 capacitor sizes, not a drawn figure.

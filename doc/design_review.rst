@@ -43,10 +43,10 @@ run that ``.ci/run`` made in a fresh clone.
      - serious
      - The buffer's output device is an NMOS that pulls the gate towards ground, and the OTA inputs are
        swapped to keep the loop negative.
-     - ``loop_op`` block bench (gate at 0.31 V at slow_cold, 2 mA); ``function`` and ``dcerr`` rows at
-       slow_cold. The buffer is an NMOS common-source stage with a PMOS diode load mirrored 1:20 to
-       the pass device, not yet a shunt-feedback stage, and its output resistance (about 1.4 kOhm at
-       2 mA, estimated) is above the 1 kOhm budget.
+     - ``saturation`` bench (schematic core): gate at not yet run on the committed design V at slow_cold, 1.1 V and 2 mA, with the
+       buffer's input device saturated; ``function`` and ``dcerr`` rows at slow_cold (not yet run on the committed design). The
+       buffer is a shunt-feedback stage (row 17) whose PMOS diode is mirrored 1:56 to the pass
+       device.
    * - 4
      - Droop depends on where the load step falls in the clock period, and one phase never finds the
        worst case.
@@ -88,8 +88,7 @@ run that ``.ci/run`` made in a fresh clone.
      - serious
      - The mid-band VOUT change is to be bounded, the controller waits W samples after each step, and
        the unit spread may be limited.
-     - ``step`` bench at every corner (worst droop 67.4 mV at fast_hot, worst overshoot 57.6 mV at
-       slow_cold). The mid-band change is not measured on its own yet. The model's map finds no limit
+     - ``step`` bench at every corner (not yet run on the committed design). The mid-band change is not measured on its own yet. The model's map finds no limit
        cycle at any corner (``doc/model.rst``).
    * - 10
      - Bench lengths had no measured simulator throughput behind them.
@@ -221,3 +220,100 @@ schematic netlists; a regulator figure says "extracted core" where the drawn cor
        VBP across an rppd resistor (``array_bias``).
      - ``array_unit`` block benches (``make blocks``): 36.3, 39.9 and 44.1 uA at slow_cold, tt and fast_hot against
        41.0, 67.3 and 106.0 uA before.
+
+Third round
+-----------
+
+The regulator with every specified row met but one was reviewed again: the leaf netlists, the
+layout script and its GDS, the benches, the controller and the model were read, and short runs were
+made in a clean clone. The plan was then revised for work beyond the specification and broken by
+hand by a reviewer who had no part in the revision. Rows 24 to 33 are the cases of that round that
+the present design answers; the overload and clock modes and the model's clocked half are not
+built yet. Figures name their run: ``CI`` is the sign-off run that ``.ci/run`` made in a clean
+clone of the commit that the README's results table names (extracted core, capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The pass device's VIN ran on a 0.3 um trunk 154 um long and VOUT on a 0.3 um strap, each
+       through one via2, about 50 and 17 Ohm; with the core's wire resistance extracted, the DC error
+       at slow_cold, 1.1 V and 2 mA was -93.7 mV.
+     - serious
+     - Every net of the layout script has a width class; VIN and VOUT of the pass device are buses
+       on metal3 to metal5 with via arrays and TopMetal1 pins, sized for 4.5 mA at the kit's
+       current-density limits (``doc/ldo_core_layout.md``).
+     - Row ``load_regulation`` of ``signoff/ldo_core.toml`` on the RC extraction of the core alone:
+       not yet run on the committed design. ``python3 -m ermquietrail.pathres``: 0.76 Ohm from the VIN port to the pass
+       sources and 0.80 Ohm from the drains to VOUT.
+   * - 25
+     - The VIN well and the input pair's well lay 1.2 um apart, and the kit's deck, which joins wells
+       through the tail device's channel, reported nothing.
+     - serious
+     - 2.0 um with a VSS tap strip between; the layout script checks the spacing of wells on
+       different nets and stops on a violation.
+     - The script's own check (``make layout``); DRC of ``signoff/ldo_core.toml``.
+   * - 26
+     - Released after a long hold, a forced code halved 28, 14, 7 in about 60 ns while the OTA sat on
+       its clamp, and VOUT dipped 119 mV at fast_hot and 79 mV at tt, through the low threshold.
+     - serious
+     - A high flag that follows a hold steps the code down one unit every 5 cycles; halving stays
+       for a high flag after step-ups. The buffer clamp holds the OTA's R-C branch 0.15 V below its
+       no-load level instead of 0.37 V (``doc/notes/buffer-clamp-level.md``).
+     - ``release`` bench from the held state, codes 28 and 40 at every corner and five samples of
+       code 28 at tt: not yet run on the committed design.
+   * - 27
+     - The droop at slow_cold was 59.9 mV, and five slow_cold mismatch samples drooped 60.3 to 65.0 mV,
+       each below 0.84 V and unflagged only by the comparator's lag.
+     - serious
+     - Loop transconductance raised at every corner within 50 degrees of margin at fast_hot: a
+       shorter OTA mirror, a faster fold, a wider pass device, a replica cascode bias and a 22.5 kOhm
+       mid-band resistor (``doc/notes/droop-band-40mv.md``).
+     - ``step`` bench: not yet run on the committed design. ``step_short`` at tt and slow_cold, five samples each, with each
+       sample's own margin to its low trip level: not yet run on the committed design.
+   * - 28
+     - The OTA's output cascode was 60 mV into triode at fast_hot and 0.2 mA, the folding sinks 10 to
+       23 mV from the edge at slow_cold, and PSRR was 31.2 dB.
+     - serious
+     - Cascode gate from a sink replica under a cascode replica at half density
+       (``doc/notes/ota-cascode-bias-replica.md``).
+     - ``saturation`` bench (schematic core): not yet run on the committed design. ``psrr``: not yet run on the committed design.
+   * - 29
+     - The buffer's shunt loop returns about one M2 current, which halves the current gain to the
+       pass device while the gate pole lies far above the crossover.
+     - serious
+     - Kept at unit return after both a smaller and a larger return were simulated; the loop gain
+       comes from the pass device's 1:56 ratio instead (``doc/notes/buffer-shunt-loop.md``).
+     - ``stability`` and ``step`` benches: not yet run on the committed design.
+   * - 30
+     - A swapped comparator was caught only because its flag had flipped before the flags bench's
+       ramp started.
+     - minor
+     - Every ramp starts inside the band and runs outward; a flag set inside the band is an error of
+       its own.
+     - ``flags`` bench, row ``flag_inband``; the swapped-comparator fault fails on it.
+   * - 31
+     - The work beyond the specification broke the CPU budget: the run of the built specification took
+       248 CPU-minutes.
+     - serious
+     - The ripple window starts from the code-zero operating point, the release is a run of its own
+       from the held state, transients end where their figure is decided, and the XSPICE truncation
+       tolerance is set back to 7.
+     - ``doc/throughput.rst``: not yet run on the committed design.
+   * - 32
+     - A droop of 48 mV is not three sigma from the threshold once the threshold, the settled VOUT
+       and the droop's own spread are added.
+     - serious
+     - Droop at most 40 mV at every corner, and each mismatch sample judged by its own margin.
+     - Rows ``droop_band`` and ``step_margin``; see row 27.
+   * - 33
+     - One halving from a held code lands far below the load (code 7 above 1 mA at fast_hot halves to 3).
+     - serious
+     - See row 26.
+     - ``release`` bench, codes 28 and 40 (one to two times the load's unit count).

@@ -70,7 +70,7 @@ def columns(path, count):
     return data[:, :count]
 
 
-def branch_capacitors(netlist, node="xota_nz"):
+def branch_capacitors(netlist, node="nz"):
     """The kit capacitors of the OTA's R-C branch, as instance lines of the extracted core."""
     lines = []
     for line in Path(netlist).read_text().splitlines():

@@ -10,8 +10,8 @@ array set device {
     sinkn      {nmos 34   4    4  VBN  f2   VSS}
     casp       {nmos 8    0.5  2  vcn  x    f1}
     casn       {nmos 8    0.5  2  vcn  ota  f2}
-    mirx       {pmos 8    0.5  2  x    x    VIN}
-    miro       {pmos 8    0.5  2  x    ota  VIN}
+    mirx       {pmos 8    1.2  2  x    x    VIN}
+    miro       {pmos 8    1.2  2  x    ota  VIN}
     vcnp       {pmos 4    2    1  VBP  vcn  VIN}
     vcnn       {nmos 4    0.5  1  vcn  vcn  vcr}
     vcnb       {nmos 4    4    1  vcr  vcr  VSS}
@@ -80,7 +80,7 @@ set rows {
 # R-C branch: model, total width and length, rppd segments in series or cap_cmim units a side,
 # the two nets (a capacitor's top plate first), and the row that it is placed beside or over
 array set passive {
-    rz  {rppd 0.5  55   4  ota nz  beside bufn}
+    rz  {rppd 0.5  45   4  ota nz  beside bufn}
     cz  {cmim 44.7 44.7 2  nz  VSS over   sink1}
 }
 

@@ -152,8 +152,8 @@ def test_crossing_finds_rising_and_falling_edges():
 
 def test_branch_capacitors_are_read_from_the_netlist(tmp_path):
     netlist = tmp_path / "core.spice"
-    netlist.write_text(".subckt ldo_core VIN VSS\nX3 xota_nz VSS cap_cmim l=22u w=22u\n"
-                       "X4 other VSS cap_cmim l=5u w=5u\nX5 VSS xota_nz cap_cmim l=10u w=10u\n.ends\n")
+    netlist.write_text(".subckt ldo_core VIN VSS\nX3 nz VSS cap_cmim l=22u w=22u\n"
+                       "X4 other VSS cap_cmim l=5u w=5u\nX5 VSS nz cap_cmim l=10u w=10u\n.ends\n")
     assert chz.branch_capacitors(netlist) == ["l=22u w=22u", "l=10u w=10u"]
     netlist.write_text(".subckt ldo_core VIN VSS\n.ends\n")
     with pytest.raises(chz.SimulationError):

@@ -54,9 +54,9 @@ N 160 -230 160 0 {lab=f2}
 N 160 0 160 70 {lab=}
 N 320 -30 320 0 {lab=}
 N 320 0 160 0 {lab=}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror, short so that its pole lies far above the crossover} -200 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=1.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror, narrower than the pair's share for its pole, 1.2u long for flicker noise and PSRR} -200 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=1.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -430 0 1 {name=l25 lab=VIN}
 C {lab_pin.sym} -240 -400 0 1 {name=l26 lab=VIN}
 C {lab_pin.sym} 320 -430 0 1 {name=l27 lab=VIN}
@@ -69,8 +69,8 @@ N -240 -350 280 -350 {lab=}
 N 280 -350 280 -400 {lab=}
 N 320 -370 320 -200 {lab=}
 N 320 -200 320 -90 {lab=}
-C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=R1 w=0.5e-6 l=55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {27.5 kohm sets the mid-band gain: more lowers the droop and the phase margin at fast_hot} 520 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=R1 w=0.5e-6 l=45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {22.5 kohm sets the mid-band gain: more lowers the droop and the phase margin at fast_hot} 520 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 -60 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 T {3 pF, zero well below the crossover; NZ goes to the buffer's clamp} 520 -80 0 0 0.2 0.2 {}
 N 320 -200 480 -200 {lab=}

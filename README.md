@@ -45,10 +45,10 @@ unit at a time.
 
 | Block | Form | Design |
 |---|---|---|
-| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 8,200 um2, with the pass device on wide buses and TopMetal1 pins (`doc/ldo_core_layout.md`); every bench of the regulator but the saturation bench simulates its extracted netlist |
-| ota_fc | xschem | PMOS-input folded cascode, input pair 60u/1.2u, R-C branch of 25 kOhm and 3 pF that sets the mid-band gain |
-| buf_sf | xschem | NMOS common-source stage into a PMOS diode at 1:40 of the pass device, with a shunt loop that senses the pass gate and returns current to it, a standing current for light-load gm and an input clamp against wind-up |
-| pass_pmos | xschem | 100u/0.13u in 20 fingers |
+| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 7,957 um2, with the pass device on wide buses and TopMetal1 pins (`doc/ldo_core_layout.md`); every bench of the regulator but the saturation bench simulates its extracted netlist |
+| ota_fc | xschem | PMOS-input folded cascode, input pair 60u/1.2u, 8u/1.2u mirror, cascode gate from a sink and cascode replica stack, R-C branch of 22.5 kOhm and 3 pF that sets the mid-band gain |
+| buf_sf | xschem | NMOS common-source stage into a PMOS diode at 1:56 of the pass device, with a shunt loop that senses the pass gate and returns current to it, a standing current for light-load gm and a clamp that holds the OTA's R-C branch 0.15 V below its no-load level |
+| pass_pmos | xschem | 140u/0.13u in 28 fingers |
 | ladder | xschem | compensated rppd divider, fb at 1/3 (23 kOhm at the tap) and a separate threshold string for 0.84 and 0.96 V |
 | cmp_sa | xschem | static PMOS preamplifier before a PMOS-input StrongARM and SR latch |
 | array_unit, array_bias | xschem | PMOS unit and driver; the drivers' low level comes from a replica unit, 36 to 44 uA a unit over the corners (array_unit block benches, schematic) |
@@ -118,7 +118,7 @@ figures in `signoff/pending`, and the bench lengths and CPU times are in `doc/th
 
 The row `array_acts_tt` stays a listed miss, because a specified step stays inside the band by
 design. The core has been redrawn since that run. On its own (`signoff/ldo_core.toml`, extracted
-with wire resistance) it passes DRC and LVS with an area of 8,200 um2, its input offset in closed
+with wire resistance) it passes DRC and LVS with an area of 7,957 um2, its input offset in closed
 loop lies within ±3.6 mV over 20 mismatch samples, and its VOUT moves at most 8.0 mV (slow_cold)
 from 0.2 to 2.6 mA. Of the regulator's rows, only the stability bench at fast_hot has been rerun
 with the new drawing (48.5 degrees at 2 mA and code 0, against 50.9 before). Every unmet row and

@@ -22,30 +22,32 @@ ring.
 
 | Row | Column | Fingers, from the channel outwards | Finger W/L (um) | Ring |
 |---|---|---|---|---|
-| pass | left | dummy, 20 of the pass device, dummy | 5 / 0.13 | VIN |
+| pass | left | dummy, 28 of the pass device, dummy | 5 / 0.13 | VIN |
 | bufp | left | buf M3, buf M2, buf M7 x2, buf M2, buf M6 | 1.25 / 0.13 | VIN |
-| standing | left | buf M8 x6 | 8 / 2 | VIN |
-| mirror | left | M8, M9 x2, M8 | 6 / 1.2 | VIN |
+| standing | left | buf M8 x5 | 8.8 / 2 | VIN |
+| mirror | left | M8, M9 x2, M8 | 4 / 0.5 | VIN |
 | bias | left | buf M9, M10 | 4 / 2 | VIN |
 | tail | left | M1 x8 | 6 / 2 | VIN |
 | pair1 | left | dummy, M2 x2, M3 x4, M2 x2, dummy | 7.5 / 1.2 | tail |
 | pair2 | left | dummy, M3 x2, M2 x4, M3 x2, dummy | 7.5 / 1.2 | tail |
-| sink1, sink4 | right | dummy, M4 x2, M5 x2, dummy | 7 / 8 | VSS |
-| sink2, sink3 | right | dummy, M5 x2, M4 x2, dummy | 7 / 8 | VSS |
-| cas | right | M6, then M7 | 4 / 0.5 | VSS |
-| bufn | right | buf M1, buf M12 | 2 / 0.2 | VSS |
-| mirn | right | buf M4, buf M5, then buf M10, then buf M11 | 1 / 0.5 | VSS |
-| vcnn | right | M11 | 1 / 8 | VSS |
+| sink1 | right | dummy, M4 x2, M5 x2, dummy | 8.5 / 4 | VSS |
+| sink2 | right | dummy, M5 x2, M4 x2, dummy | 8.5 / 4 | VSS |
+| cas | right | M6 x2, then M7 x2 | 4 / 0.5 | VSS |
+| bufn | right | buf M1, buf M12 x2 | 2 / 0.2 | VSS |
+| mirn | right | buf M4, buf M5 | 1 / 0.5 | VSS |
+| clamps | right | buf M10, then buf M11 x4 | 2 / 0.2 | VSS |
+| vcnn | right | M11 | 4 / 0.5 | VSS |
+| vcnb | right | M12 | 4 / 4 | VSS |
 
 Devices are those of ota_fc unless marked buf (buf_sf). The input pair is a common-centroid array
 over two rows, each device in four pairs of fingers that share a drain. The folding sinks are a
-common-centroid array over four rows in the same way. A dummy's gate, source and drain are all on
+common-centroid array over two rows in the same way. A dummy's gate, source and drain are all on
 its ring's net. The mirror pair is interleaved without dummies, because with two fingers a device
-the interleaved order puts a drain at each end of the row. The buffer's M2 is the 1:40 copy of the
+the interleaved order puts a drain at each end of the row. The buffer's M2 is the 1:56 copy of the
 pass device, so it is drawn in the row right below it with the same length and orientation.
 
-The rppd of the R-C branch is four 12.5 um segments in series inside its own p-tap ring, beside the
-bufn, mirn and vcnn rows. Its two free ends run down their own segments to the first height where a
+The rppd of the R-C branch is four 13.75 um segments in series inside its own p-tap ring, beside the
+bufn, mirn, clamps and vcn rows. Its two free ends run down their own segments to the first height where a
 metal4 line fits. The cap_cmim (2 x 2 units of 22.35 um) lies on metal5 and TopMetal1 over the sink
 rows, which use nothing above metal2 there.
 
@@ -146,7 +148,7 @@ Straps below a row are 0.45 um apart, which takes a third off the coupling of ne
 ## Results
 
 `signoff run signoff/ldo_core.toml` ends SIGNOFF PASS. DRC has no error in the kit's KLayout decks,
-LVS matches the schematic (7 ports), and the cell covers 8,200 um2 (95.5 um by 85.9 um). The planted
+LVS matches the schematic (7 ports), and the cell covers 7,957 um2. The planted
 fault `tests/faults/layout_dummy_gates_open.patch` leaves the dummy gates open, and LVS catches it,
 because the 8 NMOS and 6 PMOS dummies no longer drop out.
 

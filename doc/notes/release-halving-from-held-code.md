@@ -12,4 +12,4 @@ zero and stayed there (`signoff sim signoff/hybrid_ldo.toml release --corner tt 
 Fix. A high flag after a hold steps the code down one unit every 5 cycles instead of halving it
 (parameter P of the controller), so that the analog loop takes over the units' current at the pace
 at which it can recover from its clamp. The rows release_dip, release_low_flags and their mismatch
-forms are listed in `signoff/pending` until that controller is merged.
+forms were listed in `signoff/pending` until that controller was merged; the paced step-down and what it leaves are in `release-paced-step-down.md`.
