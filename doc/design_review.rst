@@ -303,8 +303,8 @@ clone of the commit that the README's results table names (extracted core, capac
        248 CPU-minutes.
      - serious
      - The ripple window starts from the code-zero operating point, the release is a run of its own
-       from the held state, transients end where their figure is decided, and the XSPICE truncation
-       tolerance is set back to 7.
+       from the held state, and transients end where their figure is decided. The XSPICE truncation
+       tolerance of 7 was tried and dropped, because it stopped two runs with a timestep too small.
      - ``doc/throughput.rst``: not yet run on the committed design.
    * - 32
      - A droop of 48 mV is not three sigma from the threshold once the threshold, the settled VOUT

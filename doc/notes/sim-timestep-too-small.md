@@ -10,3 +10,5 @@ also with reltol=1e-3 and rshunt=1e12 (2.33 mV, about 25% faster), while itl4=10
 The configuration now runs every bench with method=gear, reltol=1e-3 and rshunt=1e12, a 1 TOhm
 conductance from each node to ground that moves no figure by a measurable amount, and leaves the
 XSPICE tolerance at ngspice's default.
+
+xtrtol=7 was tried again for the CPU budget, with gear, reltol=1e-3 and rshunt=1e12. In the clean-clone run of commit 78402c5 the start-up run at tt stopped at 495 ns and the release of code 40 at tt at 1.16 us, both with a timestep too small, so the tolerance stays at ngspice's default.
