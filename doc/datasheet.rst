@@ -174,7 +174,9 @@ slow_cold its VSD is the 0.2 V dropout.
 
 The row ``saturation`` requires at least 30 mV at every corner. The figures below come from
 ``signoff sim signoff/hybrid_ldo.toml saturation`` at each corner on the circuit of commit
-a2e6c9f (schematic core). The row is listed in ``signoff/pending``.
+a2e6c9f (schematic core), before the cascode bias was taken from a replica. In the clean-clone
+run of commit 78402c5 the row was met at every corner (smallest margin 43 mV at fast_hot). The
+committed design, with a longer OTA mirror, has not been run through it.
 
 .. list-table::
    :header-rows: 1
