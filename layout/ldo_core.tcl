@@ -10,10 +10,10 @@ array set device {
     sinkn      {nmos 34   4    4  VBN  f2   VSS}
     casp       {nmos 8    0.5  2  vcn  x    f1}
     casn       {nmos 8    0.5  2  vcn  ota  f2}
-    mirx       {pmos 8    1.2  2  x    x    VIN}
-    miro       {pmos 8    1.2  2  x    ota  VIN}
+    mirx       {pmos 10   1.2  2  x    x    VIN}
+    miro       {pmos 10   1.2  2  x    ota  VIN}
     vcnp       {pmos 4    2    1  VBP  vcn  VIN}
-    vcnn       {nmos 4    0.5  1  vcn  vcn  vcr}
+    vcnn       {nmos 8    0.5  2  vcn  vcn  vcr}
     vcnb       {nmos 4    4    1  vcr  vcr  VSS}
     drive      {nmos 2    0.2  1  ota  gate VSS}
     replica    {nmos 4    0.2  2  d    d    VSS}
@@ -73,7 +73,7 @@ set rows {
     bufn     VSS   right {drive replica*2}
     mirn     VSS   right {sensein senseout}
     clamps   VSS   right {clampdiode | clamp*4}
-    vcnn     VSS   right {vcnn}
+    vcnn     VSS   right {vcnn*2}
     vcnb     VSS   right {vcnb}
 }
 

@@ -54,9 +54,9 @@ N 160 -230 160 0 {lab=f2}
 N 160 0 160 70 {lab=}
 N 320 -30 320 0 {lab=}
 N 320 0 160 0 {lab=}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=1.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror, narrower than the pair's share for its pole, 1.2u long for flicker noise and PSRR} -200 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=1.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=1.2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror, 1.2u long for flicker noise and PSRR; 10u wide so the mirror node leaves the cascode its headroom at 1.1 V and slow_cold, narrow enough for its pole} -200 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=1.2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -430 0 1 {name=l25 lab=VIN}
 C {lab_pin.sym} -240 -400 0 1 {name=l26 lab=VIN}
 C {lab_pin.sym} 320 -430 0 1 {name=l27 lab=VIN}
@@ -79,8 +79,8 @@ C {lab_pin.sym} 560 -200 0 1 {name=l29 lab=OUT}
 N 480 -140 480 -90 {lab=NZ}
 C {lab_pin.sym} 480 -30 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M10 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -260 0 0 {name=M11 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode gate bias: a cascode replica at half the density over a sink replica} 660 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -260 0 0 {name=M11 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode gate bias: a cascode replica at a fifth of the cascode's density over a sink replica} 660 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -430 0 1 {name=l31 lab=VIN}
 C {lab_pin.sym} 620 -400 0 1 {name=l32 lab=VIN}
 C {lab_pin.sym} 580 -400 0 0 {name=l33 lab=VBP}

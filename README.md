@@ -46,7 +46,7 @@ unit at a time.
 | Block | Form | Design |
 |---|---|---|
 | ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 7,957 um2, with the pass device on wide buses and TopMetal1 pins (`doc/ldo_core_layout.md`); every bench of the regulator but the saturation bench simulates its extracted netlist |
-| ota_fc | xschem | PMOS-input folded cascode, input pair 60u/1.2u, 8u/1.2u mirror, cascode gate from a sink and cascode replica stack, R-C branch of 22.5 kOhm and 3 pF that sets the mid-band gain |
+| ota_fc | xschem | PMOS-input folded cascode, input pair 60u/1.2u, 10u/1.2u mirror, cascode gate from a sink and cascode replica stack, R-C branch of 22.5 kOhm and 3 pF that sets the mid-band gain |
 | buf_sf | xschem | NMOS common-source stage into a PMOS diode at 1:56 of the pass device, with a shunt loop that senses the pass gate and returns current to it, a standing current for light-load gm and a clamp that holds the OTA's R-C branch 0.15 V below its no-load level |
 | pass_pmos | xschem | 140u/0.13u in 28 fingers |
 | ladder | xschem | compensated rppd divider, fb at 1/3 (23 kOhm at the tap) and a separate threshold string for 0.84 and 0.96 V |
