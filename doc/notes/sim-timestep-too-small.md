@@ -12,3 +12,5 @@ conductance from each node to ground that moves no figure by a measurable amount
 XSPICE tolerance at ngspice's default.
 
 xtrtol=7 was tried again for the CPU budget, with gear, reltol=1e-3 and rshunt=1e12. In the clean-clone run of commit 78402c5 the start-up run at tt stopped at 495 ns and the release of code 40 at tt at 1.16 us, both with a timestep too small, so the tolerance stays at ngspice's default.
+
+Without xtrtol, in the clean-clone run of commit 664492f, mismatch sample 5 of the release of code 28 at tt stopped at 1.032 us with a timestep too small, at a rising clock edge; the run stops at the same instant when repeated, so it is not a matter of load or chance. The same deck was run by hand with other settings (design decks under build/, not kept): gear with trtol=3 or with xtrtol=7 stopped at the same instant; gear with reltol=5e-4 and the trapezoidal method with reltol=1e-3 finished. The trapezoidal method with xtrtol=7 then finished every run that had stopped before (this sample, the start-up at tt and the release of code 40 at tt under gear and xtrtol=7, and ripple sample 3 at tt) and agreed with the gear runs that had finished: release dips 28.4 and 32.0 mV against 28.4 and 32.0 mV, the step at slow_cold within 0.08 mV at its lowest and highest VOUT, the dcerr sample at tt and 1.32 V within 0.01 mV, and the ripple windows within 5 uVpp (0.012 against 0.017 mVpp). It took about 2.5 times less CPU time than gear without xtrtol (the release of code 28 at fast_hot 193 s against 524 s, the step at slow_cold 143 s against 348 s). Both configurations now run with method=trap, reltol=1e-3, rshunt=1e12 and xtrtol=7.
