@@ -12,12 +12,14 @@ hybrid LDO release: a forced code held at 1 mA until VOUT has settled, then hand
 * the next falling edge is the controller's first
 .param clock_delay=2n code=28 load_on={clock_delay+4.5*period} release={clock_delay+45*period+2n}
 
-* code 28 runs its release down to zero and 300 ns beyond, for the code_max window (3.5 us: the
-* slowest, at slow_cold, holds 28 units and releases them 110 ns apart). Code 40, and code 28 with
-* to_zero=0 for the mismatch samples, stop once the high-flag phase and the analog loop's take-over
-* are over, 2.0 and 0.7 us after the release (code 40 steps down one unit every 50 ns for about 1 us)
+* code 28 runs its release down to zero and 300 ns beyond, for the code_max window. The corner is
+* told by its supply: code 28 reached zero 3.06, 2.56 and 2.12 us after the release at slow_cold, tt
+* and fast_hot in the clean-clone run of commit 664492f, so the runs end 3.5, 3.1 and 2.6 us after it,
+* a unit or more after the window closes. Code 40, and code 28 with to_zero=0 for the mismatch
+* samples, stop once the high-flag phase and the analog loop's take-over are over, 2.0 and 0.7 us
+* after the release (code 40 steps down one unit every 50 ns for about 1 us)
 .param to_zero={code == 28}
-.param after={to_zero ? 3.5u : code == 40 ? 2.0u : 0.7u} zero_window={to_zero ? 300n : 0} t_end={release+after}
+.param after={to_zero ? (vdd < 1.15 ? 3.5u : vdd < 1.26 ? 3.1u : 2.6u) : code == 40 ? 2.0u : 0.7u} zero_window={to_zero ? 300n : 0} t_end={release+after}
 .csparam clock_delay={clock_delay} code={code} load_on={load_on} release={release} zero_window={zero_window} t_end={t_end}
 
 voverride override_level 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)

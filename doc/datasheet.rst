@@ -221,7 +221,12 @@ run folders of the sign-off run that the results table names. Their footers name
 
 .. figure:: plots/ripple.png
 
-   Ripple window at 1 mA after a forced code of 28 is released.
+   Ripple window at 1 mA, from the code-zero operating point.
+
+.. figure:: plots/release.png
+
+   Release of a forced code of 28 held at 1 mA until VOUT settled: VOUT against the analog loop's
+   own settled VOUT, and the code, at each corner.
 
 .. figure:: plots/noise.png
 

@@ -29,8 +29,8 @@ ngspice lowers the truncation tolerance to 1 whenever XSPICE devices are present
 co-simulated controller brings in. Raising it back with ``xtrtol=7`` was the largest single gain.
 With the gear method it let runs stop with a timestep too small, and so did gear without it; with the
 trapezoidal method every such run finished and agreed with gear
-(``doc/notes/sim-timestep-too-small.md``), so the configuration runs with ``method=trap``,
-``reltol=1e-3``, ``rshunt=1e12`` and ``xtrtol=7``. The small-signal and DC benches, which use the analog blocks alone, tighten
+(``doc/notes/sim-timestep-too-small.md``). Two runs still stopped with reltol=1e-3, so the
+configuration runs with ``method=trap``, ``reltol=5e-4``, ``rshunt=1e12`` and ``xtrtol=7``. The small-signal and DC benches, which use the analog blocks alone, tighten
 ``reltol`` to 1e-4 in their own fixture. Every bench uses a print step of 1 ns, since a smaller print
 step caps ngspice's time step as well.
 

@@ -4,6 +4,7 @@
 # regulator (signoff run signoff/hybrid_ldo.toml), and never from runs of different commits
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -24,13 +25,21 @@ DPI = 90
 SIZE = (600 / DPI, 400 / DPI)
 
 
+# benches whose corner runs carry a parameter in their name draw one value of it
+RUN_NAMES = {"release": "{corner}_code_28"}
+
+
 def corner_runs(root, bench):
     """[(corner, folder)] of a bench's corner runs, in corner order, mismatch samples left out."""
     folder = root / "spec" / bench
     if not folder.is_dir():
         raise WaveformError(f"{folder}: no runs of the {bench} bench")
-    runs = [(corner, run) for corner in CORNERS for run in sorted(folder.glob(f"{corner}*"))
-            if run.name == corner or run.name.startswith(f"{corner}_vdd_")]
+    if bench in RUN_NAMES:
+        runs = [(corner, folder / RUN_NAMES[bench].format(corner=corner)) for corner in CORNERS
+                if (folder / RUN_NAMES[bench].format(corner=corner)).is_dir()]
+    else:
+        runs = [(corner, run) for corner in CORNERS for run in sorted(folder.glob(f"{corner}*"))
+                if run.name == corner or run.name.startswith(f"{corner}_vdd_")]
     if not runs:
         raise WaveformError(f"{folder}: no run at {', '.join(CORNERS)}")
     return runs
@@ -198,8 +207,43 @@ def startup(root, runs, out):
     return [save(fig, out / "startup.png", root, runs)]
 
 
+def settled_vout(run):
+    """The analog loop's own VOUT at the load, as the release post prints it."""
+    path = run / "post.log"
+    found = re.search(r"holds VOUT at ([0-9.]+) V", path.read_text()) if path.is_file() else None
+    if not found:
+        raise WaveformError(f"{path}: no settled VOUT printed")
+    return float(found.group(1))
+
+
+def release(root, runs, out):
+    curves = []
+    for corner, run in runs:
+        wave = waveform.read(run / "release.data")
+        start, stop = marks(run, "release", "t_end")
+        part = wave.between(start - 100e-9, stop)
+        pins = numpy.array([part[f"v(count{bit})"] for bit in range(7)])
+        code = ((pins > 0.5 * pins.max()) * (1 << numpy.arange(7))[:, None]).sum(axis=0)
+        curves.append((corner, run, (part.time - start) * 1e6, (part["v(vout)"] - settled_vout(run)) * 1e3, code))
+
+    fig, (output, codes) = figure(2, 1, sharex=True, height_ratios=(2, 1))
+    for corner, run, time, error, code in curves:
+        output.plot(time, error, color=COLOURS[corner], label=corner)
+        codes.step(time, code, color=COLOURS[corner], where="post")
+    output.axhline(-25, color="0.4", linestyle="--", linewidth=0.8)
+    output.set_ylim(-60, 120)
+    output.set_ylabel("VOUT minus settled (mV)")
+    codes.set_ylabel("code")
+    codes.set_xlabel("time from the release (us)")
+    for axis in (output, codes):
+        axis.grid(alpha=0.3)
+    output.legend(fontsize=8)
+    output.set_title("Release of forced code 28 held at 1 mA (dashed: 25 mV dip)", fontsize=10)
+    return [save(fig, out / "release.png", root, runs)]
+
+
 PLOTS = {"step": step, "ripple": ripple, "noise": noise_density, "stability": loop_gain, "psrr": psrr,
-         "startup": startup}
+         "startup": startup, "release": release}
 
 
 def main(arguments):
