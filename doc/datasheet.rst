@@ -168,15 +168,12 @@ simulates the core's schematic netlist without wire loads, the netlist that LVS 
 to, because signoff renumbers the devices of an extracted netlist and the probes need their
 schematic names. At DC the capacitance-only extraction has the same operating point. The bias
 block and the ladder come from the sign-off netlist. Diode-connected devices, the bias block and
-the buffer's input clamp (buf_sf xm11, off while the OTA output lies above its level) are printed
-but not judged. The pass device at 2 mA is reported apart as the dropout margin, because at
+the buffer's input clamp (buf_sf xm11, off while the OTA output lies above its level) with the
+bias source of its replica stack (buf_sf xm9) are printed but not judged. The pass device at 2 mA is reported apart as the dropout margin, because at
 slow_cold its VSD is the 0.2 V dropout.
 
-The row ``saturation`` requires at least 30 mV at every corner. The figures below come from
-``signoff sim signoff/hybrid_ldo.toml saturation`` at each corner on the circuit of commit
-a2e6c9f (schematic core), before the cascode bias was taken from a replica. In the clean-clone
-run of commit 78402c5 the row was met at every corner (smallest margin 43 mV at fast_hot). The
-committed design, with a longer OTA mirror, has not been run through it.
+The row ``saturation`` requires at least 30 mV at every corner. The figures below come from the
+sign-off run of commit 2443b40 (``.ci/run`` in a clean clone, schematic core).
 
 .. list-table::
    :header-rows: 1
@@ -186,25 +183,26 @@ committed design, with a longer OTA mirror, has not been run through it.
      - Device and load
      - Pass device at 2 mA
    * - tt
-     - 84.2 mV
+     - 109.5 mV
      - ota_fc xm5 (folding sink), 0.2 mA
-     - 47.1 mV
+     - 74.1 mV
    * - slow_cold
-     - -31.8 mV
-     - buf_sf xm9 (clamp bias source), 2 mA
-     - -37.8 mV
+     - 48.6 mV
+     - ota_fc xm6 (fold cascode), 2 mA
+     - -8.1 mV
    * - fast_hot
-     - -60.2 mV
-     - ota_fc xm7 (output cascode), 0.2 mA
-     - 148.2 mV
+     - 42.3 mV
+     - ota_fc xm5 (folding sink), 0.2 mA
+     - 172.9 mV
 
-At slow_cold the folding sinks (ota_fc xm4 and xm5) lie 9.9 to 23.4 mV from the edge and the
-buffer's input device (buf_sf xm1) 16.8 mV at 2 mA, so they miss the row too.
+At slow_cold and 2 mA the pass device runs at the 0.2 V dropout (VSD 204.9 mV against a Vdsat of
+213.0 mV), so it sits 8.1 mV into triode there; its gate is then at 0.361 V, held by the buffer's
+output device (buf_sf xm1, 96.4 mV from its edge).
 
 Area
 ----
 
-The drawn core, ldo_core, measures 7,957 um2 (``signoff run signoff/ldo_core.toml``, DRC clean,
+The drawn core, ldo_core, measures 8,051 um2 (``signoff run signoff/ldo_core.toml`` in the run of 2443b40, DRC clean,
 LVS match). The rest of the regulator is not drawn. Its largest part is the 200 pF output bank, which at the
 kit's 1.5 fF/um2 of cap_cmim needs about 0.134 mm2; that is an estimate from the schematic's
 capacitor sizes, not a drawn figure.

@@ -43,8 +43,9 @@ run that ``.ci/run`` made in a fresh clone.
      - serious
      - The buffer's output device is an NMOS that pulls the gate towards ground, and the OTA inputs are
        swapped to keep the loop negative.
-     - ``saturation`` bench (schematic core): gate at not yet run on the committed design V at slow_cold, 1.1 V and 2 mA, with the
-       buffer's input device saturated; ``function`` and ``dcerr`` rows at slow_cold (not yet run on the committed design). The
+     - ``saturation`` bench (schematic core): gate at 0.361 V at slow_cold, 1.1 V and 2 mA, with the
+       buffer's output device 96.4 mV from its edge; ``function`` and ``dcerr`` rows at slow_cold (-6.1
+       and -7.4 mV at worst, run of commit 2443b40). The
        buffer is a shunt-feedback stage (row 17) whose PMOS diode is mirrored 1:56 to the pass
        device.
    * - 4
@@ -88,7 +89,7 @@ run that ``.ci/run`` made in a fresh clone.
      - serious
      - The mid-band VOUT change is to be bounded, the controller waits W samples after each step, and
        the unit spread may be limited.
-     - ``step`` bench at every corner (not yet run on the committed design). The mid-band change is not measured on its own yet. The model's map finds no limit
+     - ``step`` bench at every corner (droop 44.4 to 51.8 mV, overshoot 41.9 to 50.7 mV, run of commit 2443b40). The mid-band change is not measured on its own yet. The model's map finds no limit
        cycle at any corner (``doc/model.rst``).
    * - 10
      - Bench lengths had no measured simulator throughput behind them.
@@ -250,7 +251,7 @@ clone of the commit that the README's results table names (extracted core, capac
        on metal3 to metal5 with via arrays and TopMetal1 pins, sized for 4.5 mA at the kit's
        current-density limits (``doc/ldo_core_layout.md``).
      - Row ``load_regulation`` of ``signoff/ldo_core.toml`` on the RC extraction of the core alone:
-       not yet run on the committed design. ``python3 -m ermquietrail.pathres``: 0.76 Ohm from the VIN port to the pass
+       -3.2, -5.1 and -3.0 mV at tt, slow_cold and fast_hot (run of commit 2443b40). ``python3 -m ermquietrail.pathres``: 0.76 Ohm from the VIN port to the pass
        sources and 0.80 Ohm from the drains to VOUT.
    * - 25
      - The VIN well and the input pair's well lay 1.2 um apart, and the kit's deck, which joins wells
@@ -267,7 +268,9 @@ clone of the commit that the README's results table names (extracted core, capac
        for a high flag after step-ups. The buffer clamp holds the OTA's R-C branch 0.15 V below its
        no-load level instead of 0.37 V (``doc/notes/buffer-clamp-level.md``).
      - ``release`` bench from the held state, codes 28 and 40 at every corner and five samples of
-       code 28 at tt: not yet run on the committed design.
+       code 28 at tt: no low flag anywhere; dips 13.0 to 40.8 mV at the corners and 25.6 to 29.1 mV in
+       the samples (run of commit 2443b40), rows release_dip and release_dip_mismatch listed as misses
+       (``doc/notes/release-paced-step-down.md``).
    * - 27
      - The droop at slow_cold was 59.9 mV, and five slow_cold mismatch samples drooped 60.3 to 65.0 mV,
        each below 0.84 V and unflagged only by the comparator's lag.
@@ -275,22 +278,27 @@ clone of the commit that the README's results table names (extracted core, capac
      - Loop transconductance raised at every corner within 50 degrees of margin at fast_hot: a
        shorter OTA mirror, a faster fold, a wider pass device, a replica cascode bias and a 22.5 kOhm
        mid-band resistor (``doc/notes/droop-band-40mv.md``).
-     - ``step`` bench: not yet run on the committed design. ``step_short`` at tt and slow_cold, five samples each, with each
-       sample's own margin to its low trip level: not yet run on the committed design.
+     - ``step`` bench: 44.4, 46.6 and 51.8 mV at fast_hot, tt and slow_cold (run of commit 2443b40), row
+       droop_band listed as a miss. ``step_short`` at tt and slow_cold, five samples each, with each
+       sample's own margin to its low trip level: no low flag, margins 8.3 to 25.9 mV, droop at most
+       53.9 mV at slow_cold.
    * - 28
      - The OTA's output cascode was 60 mV into triode at fast_hot and 0.2 mA, the folding sinks 10 to
        23 mV from the edge at slow_cold, and PSRR was 31.2 dB.
      - serious
      - Cascode gate from a sink replica under a cascode replica at half density
        (``doc/notes/ota-cascode-bias-replica.md``).
-     - ``saturation`` bench (schematic core): not yet run on the committed design. ``psrr``: not yet run on the committed design.
+     - ``saturation`` bench (schematic core): smallest margin 42.3 mV at fast_hot, 48.6 mV at
+       slow_cold after the fold's headroom fix (``doc/notes/ota-fold-headroom-slow-cold.md``);
+       ``psrr``: 31.5 dB at slow_cold and 1.1 V, the 36 dB aim not reached (run of commit 2443b40).
    * - 29
      - The buffer's shunt loop returns about one M2 current, which halves the current gain to the
        pass device while the gate pole lies far above the crossover.
      - serious
      - Kept at unit return after both a smaller and a larger return were simulated; the loop gain
        comes from the pass device's 1:56 ratio instead (``doc/notes/buffer-shunt-loop.md``).
-     - ``stability`` and ``step`` benches: not yet run on the committed design.
+     - ``stability`` and ``step`` benches: 50.6 degrees at fast_hot, droop 44.4 to 51.8 mV
+       (run of commit 2443b40).
    * - 30
      - A swapped comparator was caught only because its flag had flipped before the flags bench's
        ramp started.
@@ -303,9 +311,12 @@ clone of the commit that the README's results table names (extracted core, capac
        248 CPU-minutes.
      - serious
      - The ripple window starts from the code-zero operating point, the release is a run of its own
-       from the held state, and transients end where their figure is decided. The XSPICE truncation
-       tolerance of 7 was tried and dropped, because it stopped two runs with a timestep too small.
-     - ``doc/throughput.rst``: not yet run on the committed design.
+       from the held state, and transients end where their figure is decided. Every bench runs with
+       the trapezoidal method, reltol=5e-4 and the XSPICE truncation tolerance of 7, which finished
+       the runs that gear stopped with a timestep too small
+       (``doc/notes/sim-timestep-too-small.md``).
+     - ``doc/throughput.rst``: the whole ``.ci/run`` of 2443b40 took 22.1 minutes of wall time and
+       134 CPU-minutes of user time on 8 cores.
    * - 32
      - A droop of 48 mV is not three sigma from the threshold once the threshold, the settled VOUT
        and the droop's own spread are added.

@@ -34,7 +34,7 @@ configuration runs with ``method=trap``, ``reltol=5e-4``, ``rshunt=1e12`` and ``
 ``reltol`` to 1e-4 in their own fixture. Every bench uses a print step of 1 ns, since a smaller print
 step caps ngspice's time step as well.
 
-With these settings the whole regulator runs at about 1.2 CPU minutes per microsecond while it sits
+With gear and reltol=1e-3 the whole regulator ran at about 1.2 CPU minutes per microsecond while it sat
 at a settled code (the ripple window) and at 1.6 to 1.9 while loads step or the array moves, so
 every transient starts from an operating point and ends where its figure is decided.
 
@@ -52,9 +52,9 @@ Bench lengths
      - the code-zero operating point at 1 mA; the window opens after the reset and five time
        constants of the OTA's R-C branch (397 ns) and lasts 2 us
    * - release, code 28
-     - 3.95 us
+     - 3.95, 3.55 and 3.05 us at slow_cold, tt and fast_hot
      - VOUT starts at the frozen-code operating point and the force settles for 400 ns; the run
-       ends 300 ns after the slowest release to zero (28 units 110 ns apart at slow_cold)
+       ends at least one unit step after the 300 ns window that follows the release to zero
    * - release, code 40, and code 28 in the mismatch samples
      - 1.65 and 1.15 us
      - the same start; the run ends 2.0 or 0.7 us after the release, once the high-flag phase and the
@@ -142,6 +142,100 @@ down to zero at each corner, which takes 11 clock periods a unit for about 25 un
 own, so that the highest code after the release has ended can be shown; the plan's 1.5 us of release
 does not reach code zero. The longest single run is the release of code 28 at slow_cold, 7.1 CPU
 minutes. The whole ``.ci/run`` was not run, so its time is not measured here.
+
+Bench CPU times of commit 2443b40
+---------------------------------
+
+The whole ``.ci/run`` of commit 2443b40 in a fresh clone with an empty HOME took 22.1 minutes of wall
+time and 134.2 CPU-minutes of user time (1.7 minutes of system time) on 8 cores, measured with
+``/usr/bin/time -v``; its verdicts were SIGNOFF OPEN for hybrid_ldo and SIGNOFF PASS for ldo_core.
+Both meet the budget of 150 CPU-minutes and the 30-minute wall aim. The benches ran with
+``method=trap``, ``reltol=5e-4``, ``rshunt=1e12`` and ``xtrtol=7``. The table gives each run's time
+from its folder's first and last file times (8 runs at a time, one ngspice thread each); the runs add
+up to 128 minutes. The run before it, of commit 15326c9 with reltol=1e-3, took 17.9 minutes and 110
+CPU-minutes but had two runs stop with a timestep too small, and the run of 664492f, with gear and no
+xtrtol, took 30.4 minutes and 199 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - release
+     - 11
+     - 284 s (slow_cold_code_28)
+     - 1745 s
+   * - ripple
+     - 8
+     - 179 s (tt)
+     - 1272 s
+   * - dcerr
+     - 30
+     - 37 s (fast_hot_vdd_1.32_sample_1)
+     - 928 s
+   * - step_short
+     - 10
+     - 66 s (slow_cold_sample_4)
+     - 620 s
+   * - step
+     - 3
+     - 216 s (slow_cold)
+     - 616 s
+   * - iq
+     - 1
+     - 600 s (tt)
+     - 600 s
+   * - startup
+     - 3
+     - 153 s (fast_hot)
+     - 426 s
+   * - stability
+     - 3
+     - 143 s (slow_cold)
+     - 425 s
+   * - function
+     - 3
+     - 111 s (slow_cold)
+     - 311 s
+   * - model
+     - 3
+     - 97 s (slow_cold)
+     - 264 s
+   * - flow
+     - 1
+     - 191 s (tt)
+     - 191 s
+   * - readback
+     - 1
+     - 99 s (tt)
+     - 99 s
+   * - flags
+     - 1
+     - 70 s (tt)
+     - 70 s
+   * - noise
+     - 3
+     - 25 s (slow_cold)
+     - 68 s
+   * - psrr
+     - 3
+     - 22 s (tt_vdd_1.1)
+     - 63 s
+   * - saturation
+     - 3
+     - 1 s (tt)
+     - 3 s
+   * - logic
+     - 1
+     - 1 s (tt)
+     - 1 s
+   * - reset
+     - 1
+     - 0 s (tt)
+     - 0 s
+
 
 Bench CPU times of commit 0acbae6
 ---------------------------------

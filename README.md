@@ -45,7 +45,7 @@ unit at a time.
 
 | Block | Form | Design |
 |---|---|---|
-| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 7,957 um2, with the pass device on wide buses and TopMetal1 pins (`doc/ldo_core_layout.md`); every bench of the regulator but the saturation bench simulates its extracted netlist |
+| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 8,051 um2, with the pass device on wide buses and TopMetal1 pins (`doc/ldo_core_layout.md`); every bench of the regulator but the saturation bench simulates its extracted netlist |
 | ota_fc | xschem | PMOS-input folded cascode, input pair 60u/1.2u, 10u/1.2u mirror, cascode gate from a sink and cascode replica stack, R-C branch of 22.5 kOhm and 3 pF that sets the mid-band gain |
 | buf_sf | xschem | NMOS common-source stage into a PMOS diode at 1:56 of the pass device, with a shunt loop that senses the pass gate and returns current to it, a standing current for light-load gm and a clamp that holds the OTA's R-C branch 0.15 V below its no-load level |
 | pass_pmos | xschem | 140u/0.13u in 28 fingers |
@@ -60,75 +60,74 @@ unit at a time.
 
 The datasheet, `doc/datasheet.rst`, holds the full results with their curves. The table below is
 its results table, written by `scripts/datasheet_table.py --markdown` from the report of the sign-off
-run that `.ci/run` made on 2026-12-23 in a fresh clone of commit 0acbae6 with an empty HOME
+run that `.ci/run` made on 2026-12-23 in a fresh clone of commit 2443b40 with an empty HOME
 (`signoff run signoff/hybrid_ldo.toml`, corners tt, slow_cold and fast_hot, mismatch samples as the
 rows name them; verdict SIGNOFF OPEN, every failure on the pending list; the three planted faults
-were caught). In every bench of the regulator the core (OTA, buffer and pass device) is its extracted
-layout, capacitance only, and every other block is its schematic netlist with estimated wire loads;
-the quiescent bench simulates the routed controller as kit cells. The model row compares the Python
-model with a transistor step at each corner (`doc/model.rst`); the logic rows run in Icarus
-(`doc/logic.rst`) and the flow rows come from the kit's OpenROAD flow (`doc/flow.rst`).
+were caught; 22.1 minutes of wall time and 134 CPU-minutes of user time on 8 cores). In every bench
+of the regulator the core (OTA, buffer and pass device) is its extracted layout, capacitance only,
+and every other block is its schematic netlist with estimated wire loads; the quiescent bench
+simulates the routed controller as kit cells, and the saturation bench the core's schematic. The
+model row compares the Python model with a transistor step at each corner (`doc/model.rst`); the
+logic rows run in Icarus (`doc/logic.rst`) and the flow rows come from the kit's OpenROAD flow
+(`doc/flow.rst`).
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | within ±30 mV | -1.327 mV | tt | extracted core, other blocks schematic | pass |
-| function | within ±30 mV | -6.36 mV | slow_cold | extracted core, other blocks schematic | pass |
-| droop | at most 180 mV | 59.9 mV | slow_cold | extracted core, other blocks schematic | pass |
-| overshoot | at most 180 mV | 60.51 mV | slow_cold | extracted core, other blocks schematic | pass |
-| ripple | at most 3 mVpp | 0.0196 mVpp | fast_hot | extracted core, other blocks schematic | pass |
-| ripple_mismatch | at most 3 mVpp | 0.0119 mVpp | tt sample 1 | extracted core, other blocks schematic | pass |
-| noise | at most 80 uVrms | 61.27 uVrms | fast_hot | extracted core, other blocks schematic | pass |
-| dc_error | within ±30 mV | -8.419 mV | slow_cold vdd=1.1 sample 3 | extracted core, other blocks schematic | pass |
-| psrr | at least 30 dB | 31.17 dB | slow_cold vdd=1.1 | extracted core, other blocks schematic | pass |
-| phase_margin | at least 45 deg | 50.91 deg | fast_hot | extracted core, other blocks schematic | pass |
-| quiescent | at most 250 uA | 229.7 uA | tt | extracted core, other blocks schematic | pass |
-| startup | at most 5 us | 0.7018 us | fast_hot | extracted core, other blocks schematic | pass |
+| function_tt | within ±30 mV | -1.709 mV | tt | extracted core, other blocks schematic | pass |
+| function | within ±30 mV | -6.115 mV | slow_cold | extracted core, other blocks schematic | pass |
+| droop | at most 180 mV | 51.78 mV | slow_cold | extracted core, other blocks schematic | pass |
+| overshoot | at most 180 mV | 50.73 mV | slow_cold | extracted core, other blocks schematic | pass |
+| ripple | at most 3 mVpp | 0.0634 mVpp | fast_hot | extracted core, other blocks schematic | pass |
+| ripple_mismatch | at most 3 mVpp | 0.01222 mVpp | tt sample 3 | extracted core, other blocks schematic | pass |
+| noise | at most 80 uVrms | 70.45 uVrms | fast_hot | extracted core, other blocks schematic | pass |
+| dc_error | within ±30 mV | -7.407 mV | slow_cold vdd=1.1 sample 4 | extracted core, other blocks schematic | pass |
+| psrr | at least 30 dB | 31.53 dB | slow_cold vdd=1.1 | extracted core, other blocks schematic | pass |
+| phase_margin | at least 45 deg | 50.56 deg | fast_hot | extracted core, other blocks schematic | pass |
+| quiescent | at most 250 uA | 236 uA | tt | extracted core, other blocks schematic | pass |
+| startup | at most 5 us | 0.133 us | fast_hot | extracted core, other blocks schematic | pass |
 | readback | at most 0 codes | 0 codes | tt | extracted core, other blocks schematic | pass |
-| flag_low | within ±10 mV | 1.903 mV | tt | extracted core, other blocks schematic | pass |
-| flag_high | within ±10 mV | 5.266 mV | tt | extracted core, other blocks schematic | pass |
-| model_droop | at most 20 % | 5.753 % | tt | model against transistors | pass |
+| flag_low | within ±10 mV | -2.703 mV | tt | extracted core, other blocks schematic | pass |
+| flag_high | within ±10 mV | 4.259 mV | tt | extracted core, other blocks schematic | pass |
+| model_droop | at most 20 % | 6.267 % | fast_hot | model against transistors | pass |
 | logic_bench | at most 0 checks | 0 checks | tt | RTL in Icarus | pass |
 | logic_reset | at most 0 outputs | 0 outputs | tt | RTL and netlist in Icarus | pass |
-| setup_slack_slow | at least 0 ns | 0.2197 ns | tt | routed netlist (OpenROAD) | pass |
-| setup_slack_fast | at least 0 ns | 1.73 ns | tt | routed netlist (OpenROAD) | pass |
-| hold_slack_slow | at least 0 ns | 0.452 ns | tt | routed netlist (OpenROAD) | pass |
-| hold_slack_fast | at least 0 ns | 0.1576 ns | tt | routed netlist (OpenROAD) | pass |
+| setup_slack_slow | at least 0 ns | 0.1525 ns | tt | routed netlist (OpenROAD) | pass |
+| setup_slack_fast | at least 0 ns | 1.696 ns | tt | routed netlist (OpenROAD) | pass |
+| hold_slack_slow | at least 0 ns | 0.4046 ns | tt | routed netlist (OpenROAD) | pass |
+| hold_slack_fast | at least 0 ns | 0.1345 ns | tt | routed netlist (OpenROAD) | pass |
 | route_violations | at most 0 violations | 0 violations | tt | routed netlist (OpenROAD) | pass |
-| droop_stretch | at most 120 mV | 59.9 mV |  | extracted core, other blocks schematic | met, stretch |
-| recovery | at most 300 ns | 142.3 ns |  | extracted core, other blocks schematic | met, stretch |
+| droop_stretch | at most 120 mV | 51.78 mV |  | extracted core, other blocks schematic | met, stretch |
+| recovery | at most 300 ns | 112.2 ns |  | extracted core, other blocks schematic | met, stretch |
 | array_acts_tt | at least 1 changes | 0 changes | tt | extracted core, other blocks schematic | fail, pending |
-| release_acts_tt | at least 1 changes | 28 changes | tt | extracted core, other blocks schematic | pass |
-| ripple_code | at most 0 units | 0 units | tt | extracted core, other blocks schematic | pass |
-| release_low_flags | at most 0 flags | 0 flags | tt | extracted core, other blocks schematic | pass |
-| release_low_flags_mismatch | at most 0 flags | 0 flags | tt sample 1 | extracted core, other blocks schematic | pass |
+| release_acts_tt | at least 1 changes | 28 changes | tt code=28 | extracted core, other blocks schematic | pass |
+| ripple_code | at most 0 units | 0 units | tt code=28 | extracted core, other blocks schematic | pass |
+| release_low_flags | at most 0 flags | 0 flags | tt code=28 | extracted core, other blocks schematic | pass |
+| release_low_flags_mismatch | at most 0 flags | 0 flags | tt code=28 to_zero=0 sample 1 | extracted core, other blocks schematic | pass |
+| release_dip | at most 25 mV | 40.82 mV | fast_hot code=28 | extracted core, other blocks schematic | fail, pending |
+| release_dip_mismatch | at most 25 mV | 29.08 mV | tt code=28 to_zero=0 sample 4 | extracted core, other blocks schematic | fail, pending |
 | step_low_flags | at most 0 flags | 0 flags | tt | extracted core, other blocks schematic | pass |
-| step_short_droop | at most 180 mV | 56.51 mV | tt sample 5 | extracted core, other blocks schematic | pass |
-| step_short_overshoot | at most 180 mV | 35.46 mV | tt sample 5 | extracted core, other blocks schematic | pass |
+| droop_band | at most 40 mV | 51.78 mV | slow_cold | extracted core, other blocks schematic | fail, pending |
+| step_short_droop | at most 180 mV | 53.88 mV | slow_cold sample 5 | extracted core, other blocks schematic | pass |
+| step_short_overshoot | at most 180 mV | 32.06 mV | tt sample 5 | extracted core, other blocks schematic | pass |
 | step_short_low_flags | at most 0 flags | 0 flags | tt sample 1 | extracted core, other blocks schematic | pass |
+| step_margin | at least 0 mV | 8.33 mV | slow_cold sample 1 | extracted core, other blocks schematic | pass |
 | flag_steps | at most 0 codes | 0 codes | tt | extracted core, other blocks schematic | pass |
+| flag_inband | at most 0 flags | 0 flags | tt | extracted core, other blocks schematic | pass |
+| saturation | at least 30 mV | 42.28 mV | fast_hot | schematic core and blocks | pass |
 
-The table comes from the benches of commit 0acbae6. Since then the ripple bench measures from the
-code-zero operating point at 1 mA, and a forced code is released from its settled state in a bench
-of its own, `benches/release.sp`, which now carries release_acts_tt, ripple_code, release_low_flags
-and release_low_flags_mismatch and the new rows release_dip and release_dip_mismatch. The step_short
-samples also run at slow_cold, each judged against its own low trip level (step_margin), droop_band
-holds the step's droop to 40 mV, and the flags bench ramps outward from inside the band and counts
-flags set inside it (flag_inband). The rows that these benches do not meet yet are listed with their
-figures in `signoff/pending`, and the bench lengths and CPU times are in `doc/throughput.rst`.
+Four rows of the project's own are listed misses in `signoff/pending`, each with three recorded
+attempts: array_acts_tt (a specified step stays inside the band by design), droop_band (44.4 to
+51.8 mV against 40 mV, `doc/notes/droop-band-40mv.md`), and release_dip and release_dip_mismatch
+(13.0 to 40.8 mV at the corners and 25.6 to 29.1 mV over the five tt samples, against 25 mV, with no
+low flag anywhere, `doc/notes/release-paced-step-down.md`). The quiescent current, 236.0 uA at tt, is
+within the specification's 250 uA but above the 229.7 uA of the design before the droop work
+(`doc/notes/quiescent-after-droop-work.md`).
 
-The row `array_acts_tt` stays a listed miss, because a specified step stays inside the band by
-design. The core has been redrawn since that run. On its own (`signoff/ldo_core.toml`, extracted
-with wire resistance) it passes DRC and LVS with an area of 7,957 um2, its input offset in closed
-loop lies within ±3.6 mV over 20 mismatch samples, and its VOUT moves at most 8.0 mV (slow_cold)
-from 0.2 to 2.6 mA. Of the regulator's rows, only the stability bench at fast_hot has been rerun
-with the new drawing (48.5 degrees at 2 mA and code 0, against 50.9 before). Every unmet row and
-every part not built yet is listed with its reason in `signoff/pending`.
-
-The saturation row is newer than that run. Its bench (`python3 -m ermquietrail.saturation`) prints
-VDS minus Vdsat for every device of the OTA, the buffer and the pass device at 0.2 and 2 mA, from
-operating points of the core's schematic netlist, and the row asks for 30 mV at every corner. It is
-missed at fast_hot (the OTA's output cascode) and at slow_cold, and is listed in `signoff/pending`;
-the datasheet gives the figures.
+In the same run the drawn core on its own (`signoff run signoff/ldo_core.toml`, SIGNOFF PASS,
+extracted with wire resistance) passes DRC and LVS with an area of 8,051 um2, its input offset in
+closed loop lies within -1.13 to +1.07 mV over 20 mismatch samples, and its VOUT moves -3.2, -5.1
+and -3.0 mV at tt, slow_cold and fast_hot from 0.2 to 2.6 mA (row load_regulation, at most 10 mV).
+Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
 
 ## Use
 

@@ -148,7 +148,7 @@ Straps below a row are 0.45 um apart, which takes a third off the coupling of ne
 ## Results
 
 `signoff run signoff/ldo_core.toml` ends SIGNOFF PASS. DRC has no error in the kit's KLayout decks,
-LVS matches the schematic (7 ports), and the cell covers 7,957 um2. The planted
+LVS matches the schematic (7 ports), and the cell covers 8,051 um2 (run of commit 2443b40). The planted
 fault `tests/faults/layout_dummy_gates_open.patch` leaves the dummy gates open, and LVS catches it,
 because the 8 NMOS and 6 PMOS dummies no longer drop out.
 
