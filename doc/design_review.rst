@@ -251,8 +251,8 @@ clone of the commit that the README's results table names (extracted core, capac
        on metal3 to metal5 with via arrays and TopMetal1 pins, sized for 4.5 mA at the kit's
        current-density limits (``doc/ldo_core_layout.md``).
      - Row ``load_regulation`` of ``signoff/ldo_core.toml`` on the RC extraction of the core alone:
-       -3.2, -5.1 and -3.0 mV at tt, slow_cold and fast_hot (run of commit 2443b40). ``python3 -m ermquietrail.pathres``: 0.76 Ohm from the VIN port to the pass
-       sources and 0.80 Ohm from the drains to VOUT.
+       -3.2, -5.1 and -3.0 mV at tt, slow_cold and fast_hot (run of commit 2443b40). ``python3 -m ermquietrail.pathres``: 0.575 Ohm from the VIN port to the
+       pass sources and 0.596 Ohm from the drains to VOUT (28 fingers).
    * - 25
      - The VIN well and the input pair's well lay 1.2 um apart, and the kit's deck, which joins wells
        through the tail device's channel, reported nothing.

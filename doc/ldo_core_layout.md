@@ -161,19 +161,20 @@ from 0.2 to 2.6 mA at the operating point. The row load_regulation holds the cha
 
 | Corner | VOUT change, RC extraction | Schematic |
 |---|---|---|
-| tt | -3.31 mV | -3.12 mV |
-| slow_cold | -8.02 mV | -6.90 mV |
-| fast_hot | -3.94 mV | -3.88 mV |
+| tt | -3.17 mV | -3.08 mV |
+| slow_cold | -5.14 mV | -4.90 mV |
+| fast_hot | -3.04 mV | -2.96 mV |
 
-Most of the change at slow_cold is the loop's own, since the schematic gives -6.90 mV there. On the
-same extraction (`signoff extract signoff/ldo_core.toml
-ldo_core`, then `python3 -m ermquietrail.pathres build/extracted/ldo_core.spice`), the resistance
-from the VIN port to the pass device's sources is 0.76 Ohm, and from its drains to the VOUT port
-0.80 Ohm, with the current shared equally by the 20 fingers.
+The RC column comes from the clean-clone run of commit 2443b40, the schematic column from
+`signoff sim` on the same design. Most of the change is the loop's own, since the schematic gives
+-4.90 mV at slow_cold. On the same extraction (`signoff extract signoff/ldo_core.toml
+ldo_core --to build/extracted`, then `python3 -m ermquietrail.pathres build/extracted/ldo_core.spice`),
+the resistance from the VIN port to the pass device's sources is 0.575 Ohm, and from its drains to
+the VOUT port 0.596 Ohm, with the current shared equally by the 28 fingers.
 
 The row offset runs `benches/ldo_core_offset.sp`, which closes the core through a 1:3 divider with
 the ladder's 23 kOhm at 1 mA. Over 20 fixed-seed mismatch samples at tt, fb minus REF lies between
--1.52 and +1.40 mV (sigma 0.71 mV), within the row's ±3.6 mV.
+-1.13 and +1.07 mV in the run of commit 2443b40, within the row's ±3.6 mV.
 
 The capacitance-only extraction that the regulator's benches simulate
 (`signoff extract signoff/hybrid_ldo.toml ldo_core`) gives the wiring capacitance below on the
