@@ -286,7 +286,7 @@ clone of the commit that the README's results table names (extracted core, capac
      - The OTA's output cascode was 60 mV into triode at fast_hot and 0.2 mA, the folding sinks 10 to
        23 mV from the edge at slow_cold, and PSRR was 31.2 dB.
      - serious
-     - Cascode gate from a sink replica under a cascode replica at half density
+     - Cascode gate from a sink replica under a cascode replica at a fifth of the cascode density, and a 10u/1.2u mirror for the fold's headroom at slow_cold
        (``doc/notes/ota-cascode-bias-replica.md``).
      - ``saturation`` bench (schematic core): smallest margin 42.3 mV at fast_hot, 48.6 mV at
        slow_cold after the fold's headroom fix (``doc/notes/ota-fold-headroom-slow-cold.md``);
