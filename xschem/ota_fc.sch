@@ -30,15 +30,13 @@ N -80 -320 20 -320 {lab=tail}
 N 20 -320 160 -320 {lab=tail}
 N -80 -320 -80 -290 {lab=}
 N 160 -320 160 -290 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M4 l=4u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long sinks, low gm against the pair; wider than the pair's share so the fold runs faster} -40 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 100 0 0 {name=M5 l=4u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M4 l=2u w=17u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror at the fold, so that the output sits on a node referred to VSS; 34 um2 each, the area for noise that leaves its pole above the fast_hot crossover} -40 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 100 0 0 {name=M5 l=2u w=17u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -80 100 0 1 {name=l16 lab=VSS}
-C {lab_pin.sym} -120 100 0 0 {name=l17 lab=VBN}
 C {lab_pin.sym} 160 130 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 160 100 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 120 100 0 0 {name=l20 lab=VBN}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 -60 0 0 {name=M6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascodes, wide for a low vdsat at fast_hot and light load} 360 -80 0 0 0.2 0.2 {}
@@ -54,19 +52,25 @@ N 160 -230 160 0 {lab=f2}
 N 160 0 160 70 {lab=}
 N 320 -30 320 0 {lab=}
 N 320 0 160 0 {lab=}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=1.2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror, 1.2u long for flicker noise and PSRR; 10u wide so the mirror node leaves the cascode its headroom at 1.1 V and slow_cold, narrow enough for its pole} -200 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=1.2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=3.6u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sources of the folded branches at the tail's density, 108 um2 each for flicker noise; off the signal path, so their size costs no pole} -200 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=3.6u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -430 0 1 {name=l25 lab=VIN}
 C {lab_pin.sym} -240 -400 0 1 {name=l26 lab=VIN}
 C {lab_pin.sym} 320 -430 0 1 {name=l27 lab=VIN}
 C {lab_pin.sym} 320 -400 0 1 {name=l28 lab=VIN}
 N -240 -370 -240 -350 {lab=x}
 N -240 -350 -240 -90 {lab=}
-N -280 -400 -280 -350 {lab=}
-N -280 -350 -240 -350 {lab=}
-N -240 -350 280 -350 {lab=}
-N 280 -350 280 -400 {lab=}
+C {lab_pin.sym} -280 -400 0 0 {name=l44 lab=VBP}
+C {lab_pin.sym} 280 -400 0 0 {name=l45 lab=VBP}
+N -240 -350 -340 -350 {lab=x}
+N -340 -350 -340 160 {lab=x}
+N -340 160 -140 160 {lab=x}
+N -140 160 -140 100 {lab=x}
+N -140 100 -120 100 {lab=x}
+N -140 160 100 160 {lab=x}
+N 100 160 100 100 {lab=x}
+N 100 100 120 100 {lab=x}
 N 320 -370 320 -200 {lab=}
 N 320 -200 320 -90 {lab=}
 C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=R1 w=0.5e-6 l=45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
