@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 rsupply supply vin 0.5
 vref ref 0 0.3
 xbias vin 0 vbn vbp bias
-xdut vin 0 ref fb vout vbn vbp ldo_core
+xdut vin 0 ref fb vout vbp ldo_core
 
 * three equal rppd units, so that the ratio holds at every resistor corner; 23 kOhm at fb as from the ladder
 xtop1 vout top 0 rppd w=2e-6 l=264e-6 m=1 b=0

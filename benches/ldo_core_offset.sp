@@ -6,7 +6,7 @@ vsupply supply 0 {vdd}
 rsupply supply vin 0.5
 vref ref 0 0.3
 xbias vin 0 vbn vbp bias
-xdut vin 0 ref fb vout vbn vbp ldo_core
+xdut vin 0 ref fb vout vbp ldo_core
 
 * 1:3 with the ladder's 23 kOhm Thevenin resistance at fb
 rtop vout fb 69k

@@ -39,7 +39,7 @@ rsupply supply vin 0.5
 vreference reference 0 0.3
 rreference reference ref 10k
 xbias vin 0 vbn vbp bias
-xcore vin 0 ref fb vout vbn vbp ldo_core
+xcore vin 0 ref fb vout vbp ldo_core
 xladder vout 0 fb tlo thi ladder
 iload vout 0 {iload}
 

@@ -4,16 +4,16 @@
 # devices: model, total width and length (um), fingers, gate, drain, source
 array set device {
     tail       {pmos 48   2    8  VBP  tail VIN}
-    inp        {pmos 60   1.2  8  REF  f1   tail}
+    inp        {pmos 60   1.2  8  REF  x    tail}
     inn        {pmos 60   1.2  8  FB   f2   tail}
-    sinkp      {nmos 34   4    4  VBN  f1   VSS}
-    sinkn      {nmos 34   4    4  VBN  f2   VSS}
-    casp       {nmos 8    0.5  2  vcn  x    f1}
-    casn       {nmos 8    0.5  2  vcn  ota  f2}
-    mirx       {pmos 10   1.2  2  x    x    VIN}
-    miro       {pmos 10   1.2  2  x    ota  VIN}
+    sinkp      {nmos 17   2    4  x    x    VSS}
+    sinkn      {nmos 17   2    4  x    f2   VSS}
+    casn       {nmos 5    0.5  2  vcn  ota  f2}
+    srcx       {pmos 20   2.4  4  VBP  x    VIN}
+    srco       {pmos 20   2.4  4  VBP  ota  VIN}
+    trim       {pmos 1.2  2    1  VBP  x    VIN}
     vcnp       {pmos 4    2    1  VBP  vcn  VIN}
-    vcnn       {nmos 8    0.5  2  vcn  vcn  vcr}
+    vcnn       {nmos 3    0.5  2  vcn  vcn  vcr}
     vcnb       {nmos 4    4    1  vcr  vcr  VSS}
     drive      {nmos 2    0.2  1  ota  gate VSS}
     replica    {nmos 4    0.2  2  d    d    VSS}
@@ -43,7 +43,7 @@ array set class {
 # the class of every net; the script stops at a net that has none
 array set net {
     VIN supply  VSS supply  VOUT supply
-    REF signal  FB signal  VBN signal  VBP signal  tail signal  f1 signal  f2 signal
+    REF signal  FB signal  VBP signal  tail signal  f2 signal
     x signal  ota signal  vcn signal  vcr signal  gate signal  s signal  t signal  c signal  d signal
     nz signal
 }
@@ -62,14 +62,16 @@ set rows {
     pass     VIN   left  {- pass*28 -}
     bufp     VIN   left  {sense diode returnout*2 diode returnin}
     standing VIN   left  {standing*5}
-    mirror   VIN   left  {mirx miro*2 mirx}
+    source1  VIN   left  {srcx srco*2 srcx}
+    source2  VIN   left  {srcx srco*2 srcx}
     bias     VIN   left  {clampbias vcnp}
+    trim     VIN   left  {trim}
     tail     VIN   left  {tail*8}
     pair1    tail  left  {- inp*2 inn*4 inp*2 -}
     pair2    tail  left  {- inn*2 inp*4 inn*2 -}
     sink1    VSS   right {- sinkp*2 sinkn*2 -}
     sink2    VSS   right {- sinkn*2 sinkp*2 -}
-    cas      VSS   right {casp*2 | casn*2}
+    cas      VSS   right {casn*2}
     bufn     VSS   right {drive replica*2}
     mirn     VSS   right {sensein senseout}
     clamps   VSS   right {clampdiode | clamp*4}
@@ -86,11 +88,11 @@ array set passive {
 
 # net pairs that must not couple: below a row they get a supply strap between them, and the
 # trunk order keeps them apart in the channel
-set apart {{f1 f2} {ota x} {s t}}
+set apart {{x f2} {ota x} {s t}}
 
 # vertical metal3 trunks in the channel between the columns, one a net; "-" leaves a track empty
-set trunks {s nz gate t c d VBP REF tail FB VBN vcr vcn f1 - VSS - f2 x VIN - ota}
-set ports {VIN VSS REF FB VOUT VBN VBP}
+set trunks {s nz gate t c d VBP REF tail FB - vcr vcn x - VSS - f2 - VIN - ota}
+set ports {VIN VSS REF FB VOUT VBP}
 
 # space between straps below a row; 0.45 um rather than 0.3 takes a third off the coupling of neighbours
 set clear 0.45

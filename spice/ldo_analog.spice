@@ -18,7 +18,7 @@ xrcmp1 ref_mid ref_cmp VSS rppd w=2e-6 l=380e-6 b=0 m=1
 xccmp ref_cmp VSS cap_cmim w=52e-6 l=52e-6 m=1
 
 * analog loop
-xcore VIN VSS ref_ota FB_IN VOUT vbn vbp ldo_core
+xcore VIN VSS ref_ota FB_IN VOUT vbp ldo_core
 xladder VOUT VSS FB_TAP tlo thi ladder
 xcap VOUT VSS cap_out
 

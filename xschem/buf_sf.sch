@@ -9,7 +9,6 @@ C {iopin.sym} -700 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -120 0 0 {name=p3 lab=IN}
 C {opin.sym} -700 -80 0 0 {name=p4 lab=OUT}
 C {ipin.sym} -700 -40 0 0 {name=p7 lab=HOLD}
-C {ipin.sym} -700 0 0 0 {name=p5 lab=VBN}
 C {ipin.sym} -700 40 0 0 {name=p6 lab=VBP}
 T {ports} -720 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

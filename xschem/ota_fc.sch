@@ -10,7 +10,6 @@ C {ipin.sym} -600 -360 0 0 {name=p3 lab=INP}
 C {ipin.sym} -600 -320 0 0 {name=p4 lab=INN}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=OUT}
 C {opin.sym} -600 -240 0 0 {name=p8 lab=NZ}
-C {ipin.sym} -600 -200 0 0 {name=p6 lab=VBN}
 C {ipin.sym} -600 -160 0 0 {name=p7 lab=VBP}
 T {ports} -620 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -31,30 +30,27 @@ N 20 -320 160 -320 {lab=tail}
 N -80 -320 -80 -290 {lab=}
 N 160 -320 160 -290 {lab=}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M4 l=2u w=17u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror at the fold, so that the output sits on a node referred to VSS; 34 um2 each, the area for noise that leaves its pole above the fast_hot crossover} -40 180 0 0 0.2 0.2 {}
+T {diode mirror at the fold, so that the output is referred to VSS and the pass gate follows VIN; 34 um2 each, the area for noise that keeps its pole well above the fast_hot crossover} -40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 100 0 0 {name=M5 l=2u w=17u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -80 100 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 160 130 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 160 100 0 1 {name=l19 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 -60 0 0 {name=M6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascodes, wide for a low vdsat at fast_hot and light load} 360 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} -240 -60 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} -280 -60 0 0 {name=l22 lab=vcn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M7 l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output cascode, narrow for less drain capacitance on the output} 360 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -60 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 280 -60 0 0 {name=l24 lab=vcn}
-N -80 -230 -80 0 {lab=f1}
+N -80 -230 -80 0 {lab=x}
 N -80 0 -80 70 {lab=}
-N -240 -30 -240 0 {lab=}
-N -240 0 -80 0 {lab=}
+N -240 -90 -240 0 {lab=x}
+N -240 0 -80 0 {lab=x}
 N 160 -230 160 0 {lab=f2}
 N 160 0 160 70 {lab=}
 N 320 -30 320 0 {lab=}
 N 320 0 160 0 {lab=}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=3.6u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sources of the folded branches at the tail's density, 108 um2 each for flicker noise; off the signal path, so their size costs no pole} -200 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=3.6u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=2.4u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sources of the folded branches, 48 um2 each for flicker noise; their drains load the output pole, so no larger} -200 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=2.4u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -430 0 1 {name=l25 lab=VIN}
 C {lab_pin.sym} -240 -400 0 1 {name=l26 lab=VIN}
 C {lab_pin.sym} 320 -430 0 1 {name=l27 lab=VIN}
@@ -83,8 +79,8 @@ C {lab_pin.sym} 560 -200 0 1 {name=l29 lab=OUT}
 N 480 -140 480 -90 {lab=NZ}
 C {lab_pin.sym} 480 -30 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M10 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -260 0 0 {name=M11 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode gate bias: a cascode replica at a fifth of the cascode's density over a sink replica} 660 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -260 0 0 {name=M11 l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode gate bias: a cascode replica at a fifth of its density over a sink replica, so that f2 sits just above the sink's vdsat and the cascode keeps its headroom at fast_hot and light load} 660 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -430 0 1 {name=l31 lab=VIN}
 C {lab_pin.sym} 620 -400 0 1 {name=l32 lab=VIN}
 C {lab_pin.sym} 580 -400 0 0 {name=l33 lab=VBP}
@@ -104,7 +100,13 @@ C {lab_pin.sym} 620 -90 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 620 -260 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 -320 0 1 {name=l36 lab=vcn}
 C {lab_pin.sym} 20 -320 0 1 {name=l37 lab=tail}
-C {lab_pin.sym} -80 0 0 1 {name=l38 lab=f1}
 C {lab_pin.sym} 160 0 0 1 {name=l39 lab=f2}
 C {lab_pin.sym} -240 -350 0 1 {name=l40 lab=x}
 C {lab_pin.sym} 480 -90 0 1 {name=l41 lab=NZ}
+C {sg13g2_pr/sg13_lv_pmos.sym} -460 -400 0 0 {name=M13 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3 of a bias unit into the diode: balances the sinks, whose drains sit 70 to 100 mV apart} -640 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} -440 -430 0 1 {name=l46 lab=VIN}
+C {lab_pin.sym} -440 -400 0 1 {name=l47 lab=VIN}
+C {lab_pin.sym} -480 -400 0 0 {name=l48 lab=VBP}
+N -440 -370 -440 -350 {lab=x}
+N -440 -350 -340 -350 {lab=x}

@@ -26,7 +26,7 @@ xcota ref 0 cap_cmim w=115e-6 l=115e-6 m=1
 
 * loop opened at fb by a series source, the ota input is a gate
 xbias vin 0 vbn vbp bias
-xcore vin 0 ref fbx vout vbn vbp ldo_core
+xcore vin 0 ref fbx vout vbp ldo_core
 vinj fbx fb dc 0 ac 0
 xlad vout 0 fb tlo thi ladder
 xcap vout 0 cap_out

@@ -23,7 +23,7 @@ cref ref 0 20p
 
 * loop opened at fb by a series injection source, the ota input is a gate
 xbias vin 0 vbn vbp bias
-xcore vin 0 ref fbx vout vbn vbp ldo_core
+xcore vin 0 ref fbx vout vbp ldo_core
 vinj fbx fb dc 0 ac 1
 xlad vout 0 fb tlo thi ladder
 xcap vout 0 cap_out

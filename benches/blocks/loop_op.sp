@@ -25,7 +25,7 @@ cref ref 0 20p
 vib vin vinb 0
 xbias vinb 0 vbn vbp bias
 vic vin vinc 0
-xcore vinc 0 ref fb vout vbn vbp ldo_core
+xcore vinc 0 ref fb vout vbp ldo_core
 xlad vout 0 fb tlo thi ladder
 xcap vout 0 cap_out
 

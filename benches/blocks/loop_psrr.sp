@@ -22,7 +22,7 @@ rref vrefs ref 10k
 cref ref 0 20p
 
 xbias vin 0 vbn vbp bias
-xcore vin 0 ref fb vout vbn vbp ldo_core
+xcore vin 0 ref fb vout vbp ldo_core
 xlad vout 0 fb tlo thi ladder
 xcap vout 0 cap_out
 

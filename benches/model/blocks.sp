@@ -8,7 +8,7 @@ xbias vin 0 vbn vbp bias
 
 * core with its loop closed through the ladder at dc, opened at fb for ac, vout held by a large cap
 .param iload=1m
-xcore vin 0 ref fb_core core_out vbn vbp ldo_core
+xcore vin 0 ref fb_core core_out vbp ldo_core
 vpass core_out vout 0
 xladder vout 0 fb_ladder tlo thi ladder
 lopen fb_ladder fb_core 1e9
@@ -19,7 +19,7 @@ iload vout 0 {iload}
 
 * core with vout forced and fb swept: the static curve of the ota and the pass device
 .param vforced=0.9
-xstatic vin 0 ref fb_static static_out vbn vbp ldo_core
+xstatic vin 0 ref fb_static static_out vbp ldo_core
 vstatic fb_static 0 0.3
 vforced static_out 0 {vforced}
 
