@@ -5,8 +5,13 @@ hybrid LDO PSRR at 10 kHz, 1 mA, array code frozen at 0
 .include common/probe.spice
 .param clock_delay=2n load=1m
 .csparam load_now={load} code_now={code}
-vjoin fb_tap fb_in 0
 iload vout 0 {load}
+
+* closed through a short inductor for the figure; opened (1 GH, 1 F to the injection source) for the
+* gate's tracking of VIN and the open-loop injection, as the stability bench opens it
+lbreak fb_tap fb_in 1e-12
+cinject fb_in injection 1e-18
+vinject injection 0 0
 
 * the figure is printed first and the check after it, as in the noise bench
 .control
@@ -21,5 +26,15 @@ let psrr_curve_db = -vdb(vout)
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.data psrr_curve_db
+
+* open loop: the pass gate should move with VIN, so that VIN ripple does not reach VSG
+alter lbreak = 1e9
+alter cinject = 1
+ac lin 1 10k 10k
+let gate_follow = real(v(xdut.xcore.gate)/v(vin))
+let injection_db = vdb(vout)
+print gate_follow injection_db
+alter lbreak = 1e-12
+alter cinject = 1e-18
 .include common/opcheck.spice
 .endc

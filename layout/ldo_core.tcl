@@ -9,7 +9,7 @@ array set device {
     sinkp      {nmos 17   2    4  x    x    VSS}
     sinkn      {nmos 17   2    4  x    f2   VSS}
     casn       {nmos 5    0.5  2  vcn  ota  f2}
-    srcx       {pmos 20   2.4  4  VBP  x    VIN}
+    srcx       {pmos 20   2.4  4  VBP  xr   VIN}
     srco       {pmos 20   2.4  4  VBP  ota  VIN}
     trim       {pmos 1.2  2    1  VBP  x    VIN}
     vcnp       {pmos 4    2    1  VBP  vcn  VIN}
@@ -44,7 +44,7 @@ array set class {
 array set net {
     VIN supply  VSS supply  VOUT supply
     REF signal  FB signal  VBP signal  tail signal  f2 signal
-    x signal  ota signal  vcn signal  vcr signal  gate signal  s signal  t signal  c signal  d signal
+    x signal  xr signal  ota signal  vcn signal  vcr signal  gate signal  s signal  t signal  c signal  d signal
     nz signal
 }
 
@@ -83,6 +83,7 @@ set rows {
 # the two nets (a capacitor's top plate first), and the row that it is placed beside or over
 array set passive {
     rz  {rppd 0.5  45   4  ota nz  beside bufn}
+    rx  {rppd 0.5  25   2  xr  x   beside vcnb}
     cz  {cmim 44.7 44.7 2  nz  VSS over   sink1}
 }
 
@@ -91,7 +92,7 @@ array set passive {
 set apart {{x f2} {ota x} {s t}}
 
 # vertical metal3 trunks in the channel between the columns, one a net; "-" leaves a track empty
-set trunks {s nz gate t c d VBP REF tail FB - vcr vcn x - VSS - f2 - VIN - ota}
+set trunks {s nz gate t c d VBP REF tail FB - vcr vcn x xr VSS - f2 - VIN - ota}
 set ports {VIN VSS REF FB VOUT VBP}
 
 # space between straps below a row; 0.45 um rather than 0.3 takes a third off the coupling of neighbours

@@ -55,12 +55,13 @@ C {lab_pin.sym} -240 -430 0 1 {name=l25 lab=VIN}
 C {lab_pin.sym} -240 -400 0 1 {name=l26 lab=VIN}
 C {lab_pin.sym} 320 -430 0 1 {name=l27 lab=VIN}
 C {lab_pin.sym} 320 -400 0 1 {name=l28 lab=VIN}
-N -240 -370 -240 -350 {lab=x}
-N -240 -350 -240 -90 {lab=}
+C {sg13g2_pr/rppd.sym} -240 -340 0 0 {name=R2 w=0.5e-6 l=25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {12.5 kohm: the x-side source sees the output side's drain voltage, so both change alike with VIN} -200 -320 0 0 0.2 0.2 {}
+N -240 -310 -240 -90 {lab=x}
 C {lab_pin.sym} -280 -400 0 0 {name=l44 lab=VBP}
 C {lab_pin.sym} 280 -400 0 0 {name=l45 lab=VBP}
-N -240 -350 -340 -350 {lab=x}
-N -340 -350 -340 160 {lab=x}
+N -240 -310 -340 -310 {lab=x}
+N -340 -310 -340 160 {lab=x}
 N -340 160 -140 160 {lab=x}
 N -140 160 -140 100 {lab=x}
 N -140 100 -120 100 {lab=x}
@@ -101,12 +102,13 @@ C {lab_pin.sym} 620 -260 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 -320 0 1 {name=l36 lab=vcn}
 C {lab_pin.sym} 20 -320 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 160 0 0 1 {name=l39 lab=f2}
-C {lab_pin.sym} -240 -350 0 1 {name=l40 lab=x}
+C {lab_pin.sym} -240 -310 0 1 {name=l40 lab=x}
+C {lab_pin.sym} -240 -370 0 1 {name=l49 lab=xr}
 C {lab_pin.sym} 480 -90 0 1 {name=l41 lab=NZ}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -400 0 0 {name=M13 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {0.3 of a bias unit into the diode: balances the sinks, whose drains sit 70 to 100 mV apart} -640 -470 0 0 0.2 0.2 {}
 C {lab_pin.sym} -440 -430 0 1 {name=l46 lab=VIN}
 C {lab_pin.sym} -440 -400 0 1 {name=l47 lab=VIN}
 C {lab_pin.sym} -480 -400 0 0 {name=l48 lab=VBP}
-N -440 -370 -440 -350 {lab=x}
-N -440 -350 -340 -350 {lab=x}
+N -440 -370 -440 -310 {lab=x}
+N -440 -310 -340 -310 {lab=x}
