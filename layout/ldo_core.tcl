@@ -4,13 +4,13 @@
 # devices: model, total width and length (um), fingers, gate, drain, source
 array set device {
     tail       {pmos 48   2    8  VBP  tail VIN}
-    inp        {pmos 60   1.2  8  REF  x    tail}
-    inn        {pmos 60   1.2  8  FB   f2   tail}
+    inp        {pmos 100  0.8  16 REF  x    tail}
+    inn        {pmos 100  0.8  16 FB   f2   tail}
     sinkp      {nmos 17   2    4  x    x    VSS}
     sinkn      {nmos 17   2    4  x    f2   VSS}
     casn       {nmos 5    0.5  2  vcn  ota  f2}
-    srcx       {pmos 20   2.4  4  VBP  xr   VIN}
-    srco       {pmos 20   2.4  4  VBP  ota  VIN}
+    srcx       {pmos 15   1.8  4  VBP  xr   VIN}
+    srco       {pmos 15   1.8  4  VBP  ota  VIN}
     trim       {pmos 1.2  2    1  VBP  x    VIN}
     vcnp       {pmos 4    2    1  VBP  vcn  VIN}
     vcnn       {nmos 3    0.5  2  vcn  vcn  vcr}
@@ -67,8 +67,8 @@ set rows {
     bias     VIN   left  {clampbias vcnp}
     trim     VIN   left  {trim}
     tail     VIN   left  {tail*8}
-    pair1    tail  left  {- inp*2 inn*4 inp*2 -}
-    pair2    tail  left  {- inn*2 inp*4 inn*2 -}
+    pair1    tail  left  {- inp*4 inn*8 inp*4 -}
+    pair2    tail  left  {- inn*4 inp*8 inn*4 -}
     sink1    VSS   right {- sinkp*2 sinkn*2 -}
     sink2    VSS   right {- sinkn*2 sinkp*2 -}
     cas      VSS   right {casn*2}

@@ -17,9 +17,9 @@ T {tail, twelve bias units} 60 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -430 0 1 {name=l8 lab=VIN}
 C {lab_pin.sym} 20 -400 0 1 {name=l9 lab=VIN}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=VBP}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -260 0 0 {name=M2 l=1.2u w=60u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {72 um2 a side for flicker noise and offset} -40 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -260 0 0 {name=M3 l=1.2u w=60u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -260 0 0 {name=M2 l=0.8u w=100u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide and short, near weak inversion for gm per current at the slow corners; 80 um2 a side for flicker noise and offset} -40 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -260 0 0 {name=M3 l=0.8u w=100u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -260 0 0 {name=l11 lab=INP}
 C {lab_pin.sym} 120 -260 0 0 {name=l12 lab=INN}
 C {lab_pin.sym} -80 -260 0 1 {name=l13 lab=tail}
@@ -48,9 +48,9 @@ N 160 -230 160 0 {lab=f2}
 N 160 0 160 70 {lab=}
 N 320 -30 320 0 {lab=}
 N 320 0 160 0 {lab=}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=2.4u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sources of the folded branches, 48 um2 each for flicker noise; their drains load the output pole, so no larger} -200 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=2.4u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -400 0 0 {name=M8 l=1.8u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sources of the folded branches, 27 um2 each for flicker noise; their drains load the output pole, so no larger} -200 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M9 l=1.8u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -430 0 1 {name=l25 lab=VIN}
 C {lab_pin.sym} -240 -400 0 1 {name=l26 lab=VIN}
 C {lab_pin.sym} 320 -430 0 1 {name=l27 lab=VIN}
