@@ -65,6 +65,9 @@ LOW_THRESHOLD, HIGH_THRESHOLD, TRIP_TOLERANCE = 0.84, 0.96, 0.010
 # mismatch samples start from the nominal frozen-code VOUT and keep up to 0.9 mV of it at the release
 HELD_DRIFT_MV = 2.0
 
+# share of the dip that VOUT must have recovered by the end of a release run
+TAKEOVER_RECOVERY = 0.5
+
 
 def unsettled(run, start, stop):
     """Why the regulator has not settled between start and stop (the array code off zero, or VOUT
@@ -184,6 +187,23 @@ def operating_point(folder, deck="run.sp", timeout=300):
     return {name: float(value) for name, value in found.items()}
 
 
+def not_taken_over(wave, start, stop, settled):
+    """Why VOUT has not passed below its settled value and come back up from its lowest point by
+    TAKEOVER_RECOVERY of the dip between start and stop, or ""."""
+    part = wave.between(start, stop)
+    vout = part["v(vout)"]
+    below = numpy.flatnonzero(vout < settled)
+    if not len(below):
+        return (f"VOUT stays at least {(vout.min() - settled) * 1e3:.2f} mV above the analog loop's settled value "
+                f"until {stop * 1e9:g} ns")
+    lowest = below[0] + int(numpy.argmin(vout[below[0]:]))
+    dip, rise = settled - vout[lowest], vout[-1] - vout[lowest]
+    if rise <= TAKEOVER_RECOVERY * dip:
+        return (f"VOUT has come back {rise * 1e3:.2f} mV of its {dip * 1e3:.2f} mV dip at {part.time[lowest] * 1e9:g} ns "
+                f"when the run ends at {stop * 1e9:g} ns")
+    return ""
+
+
 def release(run):
     release, stop, period = run.mark("release"), run.mark("t_end"), run.mark("period")
     # the analog loop's own settled VOUT at the load, every unit off
@@ -206,6 +226,9 @@ def release(run):
     errors, moves = measure.follow_rule(codes, low, high, measure.Rule.after_override())
     print(f"codes after the release: {measure.distinct(codes)}")
     print(f"count pins against the controller's rule: {errors} departures; moves {moves}")
+
+    if reason := not_taken_over(run.wave, release, stop, settled):
+        raise WaveformError(f"{reason}, so the run ends before the analog loop has taken over from the array")
 
     figures = {"dip_mv": [measure.dip_below_mv(run.wave, "v(vout)", release, stop, settled)],
                "low_flags": [int(low.sum())], "array_steps": [measure.changes(codes)], "held_drift_mv": [drift]}

@@ -285,13 +285,13 @@ def operating_deck(folder, gate_ohms=1, bottom=f"{0.9013 / 0.2987}k"):
     (folder / "run.sp").write_text(OPERATING_DECK.format(bottom=bottom, gate=gate_ohms))
 
 
-def release_run(tmp_path, marks, drift=0.0, dip=0.020):
+def release_run(tmp_path, marks, drift=0.0, dip=0.020, fall=10e-9):
     time = numpy.linspace(0, marks["t_end"], int(marks["t_end"] / 50e-12) + 1)
     release = marks["release"]
     # 0.9013 V at code zero, 1.04 V under the forced code, a dip after the release and back to 0.9013 V
     vout = numpy.where(time < 47e-9, 0.9013, 1.04 + drift * (time - release) / 100e-9)
     after = time > release
-    vout = numpy.where(after, 0.9013 + 0.1387 * numpy.exp(-(time - release) / 10e-9)
+    vout = numpy.where(after, 0.9013 + 0.1387 * numpy.exp(-(time - release) / fall)
                        - dip * numpy.exp(-((time - release - 200e-9) / 40e-9) ** 2), vout)
     code = numpy.where(time < 47e-9, 0, 28) - numpy.floor(((time - release - 3e-9) / 25e-9).clip(0, 28)).astype(int)
     low = numpy.where((time > release + 183e-9) & (time < release + 204e-9), SUPPLY, 0.0)
@@ -324,6 +324,31 @@ def test_release_sees_a_code_left_on_in_its_zero_window(tmp_path):
 def test_release_refuses_a_force_that_has_not_settled(tmp_path, drift):
     with pytest.raises(post.WaveformError):
         post.release(release_run(tmp_path, RELEASE_MARKS, drift=drift))
+
+
+# a slow fall that leaves VOUT 7 mV above its settled value at 150 ns, and a run that ends at the dip's lowest point
+@pytest.mark.parametrize("after, fall, reason", [(150e-9, 60e-9, "stays at least 7.19 mV"), (200e-9, 10e-9, "come back 0.00 mV")])
+def test_release_refuses_a_run_that_ends_before_the_take_over(tmp_path, after, fall, reason):
+    marks = RELEASE_MARKS | {"zero_window": 0, "t_end": RELEASE_MARKS["release"] + after}
+    with pytest.raises(post.WaveformError, match=reason):
+        post.release(release_run(tmp_path, marks, fall=fall))
+
+
+def test_release_takes_a_run_that_ends_once_vout_has_turned_back_up(tmp_path):
+    # 240 ns: the dip of 20 mV has come back by 12.6 mV
+    marks = RELEASE_MARKS | {"zero_window": 0, "t_end": RELEASE_MARKS["release"] + 240e-9}
+    figures = post.release(release_run(tmp_path, marks))
+    assert figures["dip_mv"][0] == pytest.approx(20.0, abs=0.05)
+
+
+def test_release_fails_on_a_garbled_waveform(tmp_path, monkeypatch, capsys):
+    release_run(tmp_path, RELEASE_MARKS)
+    lines = (tmp_path / "release.data").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "release.data").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["release"]) == 1
+    assert "not a number" in capsys.readouterr().err
 
 
 def test_release_fails_without_its_zero_window_mark(tmp_path):
