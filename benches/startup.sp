@@ -5,9 +5,11 @@ hybrid LDO start-up: VIN ramped from 0 V in 1 us, reset released at 90% of VIN
 .include common/regulator.spice
 .include ../spice/ldo_ctrl_cosim.spice
 
-* the run resolves a start-up of up to 1.4 us after VIN reaches 90 %, with 200 ns left to show that
-* the bias has stopped moving; a slower one never settles inside it, so the row fails
-.param clock_delay=2n ramp=1u t_end=2.5u
+* start-ups took 0 and 0.133 us after VIN reached 90 % at slow_cold and fast_hot (commit f25eea3,
+* extracted core), so the run resolves one of up to 0.7 us, with 200 ns left to show that the bias
+* has stopped moving; a slower one never settles inside it, so the row fails. At fast_hot the bias
+* still creeps, and an end before 1.8 us moves the figure by more than 2 ns
+.param clock_delay=2n ramp=1u t_end=1.8u
 .csparam clock_delay={clock_delay}
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vin 0.5
