@@ -29,16 +29,24 @@ roverride override_level override 1k
 * returns to; the transient starts from the pwl's zero, since no unit is on before load_on
 iload vout 0 dc 1m pwl(0 0 {load_on} 0 {load_on+1n} 1m)
 
-* frozen-code operating points at 1 mA by corner supply (benches/common/analog.spice with
-* frozen.spice, as the noise bench's check prints them), so that the force starts near its own
-* settled state and the ota starts on its clamp
-.param held_vout={code == 40 ? (vdd < 1.15 ? 0.989 : vdd < 1.26 ? 1.106 : 1.240) : (vdd < 1.15 ? 0.906 : vdd < 1.26 ? 1.041 : 1.197)}
+* frozen-code operating points at 1 mA by corner (benches/common/analog.spice with frozen.spice, as
+* the noise bench's check prints them), so that the force starts near its own settled state and the
+* ota starts on its clamp. slow_cold and slow_hot share their supply, and hot marks the latter
+.param hot=0
+.param held_vout={code == 40 ? (vdd < 1.15 ? (hot ? 0.967 : 0.989) : vdd < 1.26 ? 1.106 : 1.240) : (vdd < 1.15 ? (hot ? 0.898 : 0.906) : vdd < 1.26 ? 1.041 : 1.197)}
 .ic v(vout)={held_vout}
 
 .control
 if (code <> 28) & (code <> 40)
   echo Error: the held VOUT is tabled for codes 28 and 40 only
 end
+
+* the temperature reaches the control block only
+if $temp > 50
+  alterparam hot=1
+  reset
+end
+
 tran 1n $&t_end
 echo mark clock_delay $&clock_delay
 echo mark period $&period

@@ -128,16 +128,23 @@ the frozen-code operating point tabled in ``benches/release.sp``:
 
    * - Forced code
      - slow_cold
+     - slow_hot
      - tt
      - fast_hot
    * - 28
      - 0.906 V
+     - 0.898 V
      - 1.041 V
      - 1.197 V
    * - 40
      - 0.989 V
+     - 0.967 V
      - 1.106 V
      - 1.240 V
+
+At slow_hot a unit carries 34.7 uA, so code 28 (0.97 mA) lies just below the 1 mA load, the pass
+device still carries about 40 uA and the analog loop holds VOUT. These levels come from the noise
+bench's operating point check (commit f25eea3, extracted core).
 
 A digital load on VOUT must tolerate these levels while a code above its current is forced, or the
 forced code must be chosen below the load's unit count (about 25 units at 1 mA).
