@@ -12,14 +12,20 @@ hybrid LDO release: a forced code held at 1 mA until VOUT has settled, then hand
 * the next falling edge is the controller's first
 .param clock_delay=2n code=28 load_on={clock_delay+4.5*period} release={clock_delay+45*period+2n}
 
-* code 28 runs its release down to zero and 300 ns beyond, for the code_max window. The corner is
-* told by its supply: code 28 reached zero 3.06, 2.56 and 2.12 us after the release at slow_cold, tt
-* and fast_hot in the clean-clone run of commit 664492f, so the runs end 3.5, 3.1 and 2.6 us after it,
-* a unit or more after the window closes. Code 40, and code 28 with to_zero=0 for the mismatch
-* samples, stop once the high-flag phase and the analog loop's take-over are over, 2.0 and 0.7 us
-* after the release (code 40 steps down one unit every 50 ns for about 1 us)
-.param to_zero={code == 28}
-.param after={to_zero ? (vdd < 1.15 ? 3.5u : vdd < 1.26 ? 3.1u : 2.6u) : code == 40 ? 2.0u : 0.7u} zero_window={to_zero ? 300n : 0} t_end={release+after}
+* code 28 runs its release down to zero and 300 ns beyond at tt alone, for the code_max window. It
+* reached zero 2.56 us after the release in the clean-clone run of commit 664492f, so the run ends
+* 3.1 us after it, a unit or more after the window closes.
+*
+* every other run stops once the analog loop has taken over, which the post checks. VOUT was lowest
+* 0.32 and 0.75 us after the release of code 28 at slow_cold and fast_hot, and 1.21 to 1.42 us after
+* that of code 40 at every corner (extracted core, runs on commit 1119618 with the
+* held levels below). At slow_hot code 28 sits just below the load, and VOUT first passes its
+* settled value in a released unit's dip 1.2 us after the release
+.param hot=0
+.param to_zero={code == 28 && abs(vdd - 1.2) < 0.05}
+.param after28={vdd < 1.15 ? (hot ? 1.6u : 0.7u) : vdd < 1.26 ? 0.7u : 1.0u}
+.param after={to_zero ? 3.1u : code == 40 ? 1.7u : after28}
+.param zero_window={to_zero ? 300n : 0} t_end={release+after}
 .csparam clock_delay={clock_delay} code={code} load_on={load_on} release={release} zero_window={zero_window} t_end={t_end}
 
 voverride override_level 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
@@ -32,7 +38,6 @@ iload vout 0 dc 1m pwl(0 0 {load_on} 0 {load_on+1n} 1m)
 * frozen-code operating points at 1 mA by corner (benches/common/analog.spice with frozen.spice, as
 * the noise bench's check prints them), so that the force starts near its own settled state and the
 * ota starts on its clamp. slow_cold and slow_hot share their supply, and hot marks the latter
-.param hot=0
 .param held_vout={code == 40 ? (vdd < 1.15 ? (hot ? 0.967 : 0.989) : vdd < 1.26 ? 1.106 : 1.240) : (vdd < 1.15 ? (hot ? 0.898 : 0.906) : vdd < 1.26 ? 1.041 : 1.197)}
 .ic v(vout)={held_vout}
 

@@ -110,11 +110,12 @@ run that ``.ci/run`` made in a fresh clone.
      - The ripple run starts settled with code zero, so it cannot see a limit cycle after a
        disturbance at fast_hot, where a code above the load halves and steps again.
      - serious
-     - The release bench holds code 28, above a 1 mA load at every corner, until VOUT has settled
-       under it, releases it, and runs until 300 ns after the code has come back to zero. The
-       highest code in those 300 ns is a row of the project's own (``ripple_code``, at most 0).
-     - ``release`` bench at every corner; ``ripple`` bench from the code-zero operating point at
-       every corner and with mismatch.
+     - The release bench holds code 28, above a 1 mA load at every corner but slow_hot (where it
+       carries 0.97 mA), until VOUT has settled under it, and releases it. At tt the run goes on
+       until 300 ns after the code has come back to zero, and the highest code in those 300 ns is a
+       row of the project's own (``ripple_code``, at most 0, tt only).
+     - ``release`` bench at every corner, to zero at tt; ``ripple`` bench from the code-zero
+       operating point at every corner and with mismatch.
    * - 14
      - The droop, overshoot and PSRR rows bind the extracted core, but no bench puts the extraction
        into the whole regulator.
