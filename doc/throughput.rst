@@ -30,8 +30,9 @@ co-simulated controller brings in. Raising it back with ``xtrtol=7`` was the lar
 With the gear method it let runs stop with a timestep too small, and so did gear without it; with the
 trapezoidal method every such run finished and agreed with gear
 (``doc/notes/sim-timestep-too-small.md``). Two runs still stopped with reltol=1e-3, so the
-configuration runs with ``method=trap``, ``reltol=5e-4``, ``rshunt=1e12`` and ``xtrtol=7``. The small-signal and DC benches, which use the analog blocks alone, tighten
-``reltol`` to 1e-4 in their own fixture. Every bench uses a print step of 1 ns, since a smaller print
+configuration runs with ``method=trap``, ``reltol=5e-4``, ``rshunt=1e12`` and ``xtrtol=7``. The small-signal benches, which use the analog blocks alone, tighten
+``reltol`` to 1e-4 in their own fixture; the DC error bench sets it back to 5e-4, which moves its
+figures by at most 0.3 uV. Every bench uses a print step of 1 ns, since a smaller print
 step caps ngspice's time step as well.
 
 With gear and reltol=1e-3 the whole regulator ran at about 1.2 CPU minutes per microsecond while it sat
@@ -49,17 +50,19 @@ Bench lengths
      - Start and end
    * - ripple
      - 2.40 us
-     - the code-zero operating point at 1 mA; the window opens after the reset and five time
-       constants of the OTA's R-C branch (397 ns) and lasts 2 us
-   * - release, code 28
-     - 3.95, 3.55 and 3.05 us at slow_cold, tt and fast_hot
-     - VOUT starts at the frozen-code operating point and the force settles for 400 ns; the run
-       ends at least one unit step after the 300 ns window that follows the release to zero
-   * - release, code 40, and code 28 in the mismatch samples
-     - 1.65 and 1.15 us
-     - the same start; the run ends 2.0 or 0.7 us after the release, once the high-flag phase and the
-       analog loop's take-over are over. Only code 28 at the three corners runs down to zero, for
-       the code_max window
+     - the code-zero operating point at 1 mA; the window opens after the reset and 375 ns, by which
+       the OTA's reference filter has let go of the charge that the comparators' first decisions put
+       on it (``doc/notes/ripple-window-reference-filter.md``), and lasts 2 us
+   * - release, code 28 at tt
+     - 3.55 us
+     - VOUT starts at the corner's own frozen-code operating point and the force settles for 400 ns;
+       the run ends at least one unit step after the 300 ns window that follows the release to zero
+   * - release, every other run
+     - 2.15 us for code 40; 1.15, 2.05 and 1.45 us for code 28 at slow_cold, slow_hot and fast_hot;
+       1.15 us for code 28 in the tt mismatch samples
+     - the same start; the run ends 1.7, 0.7, 1.6, 1.0 or 0.7 us after the release, once VOUT has
+       passed its lowest point (0.32 to 1.42 us after the release) and come back, which the post
+       checks
    * - step
      - 2.96 us
      - four up steps from the settled 0.2 mA state 502.5 ns apart, each with its down step 100 ns
@@ -72,15 +75,16 @@ Bench lengths
      - 0.2, 2 and 0.2 mA, each read over its last 100 ns, 500 ns after its edge; the post refuses a
        window in which the code is not zero or VOUT still moves by 1 mV
    * - startup
-     - 2.5 us
-     - the VIN ramp of 1 us; start-ups of up to 1.4 us after VIN reaches 90 % are resolved, a slower
+     - 1.8 us
+     - the VIN ramp of 1 us; start-ups of up to 0.7 us after VIN reaches 90 % are resolved, a slower
        one fails the row
    * - flags
      - 1.12 us
      - two 350 ns ramps outward from inside the band, with the halving and the hold between them
    * - dcerr
-     - 2 x 120 ns
-     - each load from its operating point, averaged over six clock periods after 60 ns
+     - 2 x 50 ns
+     - each load from its operating point at ``reltol=5e-4``, averaged over three clock periods
+       after 20 ns; no figure where VOUT moves by 0.1 mV across them or a flag is set
 
 CPU budget
 ----------
@@ -142,6 +146,90 @@ down to zero at each corner, which takes 11 clock periods a unit for about 25 un
 own, so that the highest code after the release has ended can be shown; the plan's 1.5 us of release
 does not reach code zero. The longest single run is the release of code 28 at slow_cold, 7.1 CPU
 minutes. The whole ``.ci/run`` was not run, so its time is not measured here.
+
+Bench CPU times for four corners
+--------------------------------
+
+The fourth corner, slow_hot, adds a run to every row. The transient benches were shortened at their
+starts and ends to keep the regulator's CI within 150 CPU-minutes. The table gives user plus system
+time of ``signoff sim`` for each run, one ngspice thread, on the 8-core machine while other
+simulations shared it, so a figure can be 15 % off. Every figure comes from the extracted core with
+the other blocks as schematics. The figures moved by at most 2.1 ns (startup at fast_hot) and
+0.3 uV (dcerr), and the release figures are those of the run of 2443b40 wherever that run had read
+a whole dip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and run
+     - Before (commit f25eea3)
+     - After
+     - Figure before and after
+   * - dcerr, slow_hot, 1.1 V, samples 1 and 2
+     - 38.3 s a run
+     - 14.8 s a run (2df4dc1)
+     - -3.437 and -8.548 mV, -2.609 and -8.084 mV, the same within 0.3 uV
+   * - dcerr, slow_cold, 1.32 V, five samples
+     -
+     - 16.1 s a run (2df4dc1)
+     - -2.097 to 1.382 mV, with no step ceiling
+   * - startup, slow_cold
+     - 146.7 s
+     - 121.8 s (9f734bd)
+     - 0 us and 0 us
+   * - startup, fast_hot
+     - 153.5 s
+     - 123.5 s (9f734bd)
+     - 0.1330 and 0.1309 us
+   * - ripple, tt and slow_hot
+     - 157.5 and 137.4 s
+     - not changed
+     - 0.01200 and 0.00814 mVpp
+   * - release, code 28, fast_hot
+     - 102 s a run for 0.7 us after the release, which closed before the take-over (1119618)
+     - 90.3 s for 1.0 us (db3ffc8)
+     - no figure (refused), then 40.82 mV
+   * - release, code 28, slow_cold and slow_hot
+     -
+     - 82.4 and 102.7 s for 0.7 and 1.6 us (db3ffc8)
+     - 13.01 and 0.24 mV
+   * - release, code 40 at each corner, 2.0 us after the release
+     - 160 to 166 s (1119618 with the slow_hot held levels)
+     - 1.7 us after the release, not run again
+     - 31.41, 16.13, 11.84 and 40.66 mV at tt, slow_cold, slow_hot and fast_hot
+   * - release, code 28, tt, nominal and five samples, 0.7 us
+     -
+     - 480 s for the six runs (db3ffc8)
+     - 28.31 mV, and 25.61 to 29.08 mV over the samples, as in the run of 2443b40
+
+The startup run costs about 68 CPU-s/us during the VIN ramp and only 36 after it, so cutting its end
+further saves little. The dcerr bench keeps two operating points: a single run that steps the load
+from 0.2 to 2 mA (or back) needed about 500 ns after the step before VOUT settled within 0.1 mV,
+since the OTA's R-C branch recovers with a time constant of about 100 ns (hand-run copies of the
+slow_hot deck of f25eea3), which costs more than the two operating points and their short windows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs, four corners
+     - Budget, CPU-minutes
+     - Estimate from the runs above
+   * - release: code 28 to zero at tt, code 28 at three corners, code 40 at four, five tt samples
+     - 24
+     - 25
+   * - ripple: four corners and five tt samples
+     - 22
+     - 23
+   * - dcerr: 40 runs
+     - 8
+     - 10.3
+   * - startup: four corners
+     - about 6
+     - 8.2
+
+The same runs at four corners with the decks of f25eea3, scaled from the run of 2443b40, would take
+about 36, 24, 21 and 9.5 CPU-minutes, 90 in all against about 67 now. The release and dcerr
+estimates miss their budgets by 1 and 2.3 CPU-minutes, and startup by about 2.
 
 Bench CPU times of commit 2443b40
 ---------------------------------
