@@ -7,8 +7,10 @@ hybrid LDO ripple: 2 us at 1 mA from the code-zero operating point
 .include common/regulator.spice
 .include ../spice/ldo_ctrl_cosim.spice
 
-* code zero at 1 mA is the settled state by design, so the window opens once the reset is over and
-* the ota's r-c branch (25 kohm with 3 pf) has had five time constants
+* code zero at 1 mA is the settled state by design. The window still opens 375 ns after the reset:
+* the comparators' first decisions put a charge on the ota's reference filter (15 kohm with 20 pf),
+* which lifted VOUT by 3.9 uV and had left 0.9 uV after 400 ns at tt, while the r-c branch had
+* settled after 200 ns (doc/notes/ripple-window-reference-filter.md)
 .param clock_delay=2n window_start={clock_delay+2*period+5*75n} window_stop={window_start+2u}
 .csparam clock_delay={clock_delay} window_start={window_start} window_stop={window_stop}
 iload vout 0 1m
