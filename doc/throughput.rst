@@ -195,8 +195,9 @@ a whole dip.
      - 13.01 and 0.24 mV
    * - release, code 40 at each corner, 2.0 us after the release
      - 160 to 166 s (1119618 with the slow_hot held levels)
-     - 1.7 us after the release, not run again
-     - 31.41, 16.13, 11.84 and 40.66 mV at tt, slow_cold, slow_hot and fast_hot
+     - 143.7 s at slow_cold for 1.7 us (db3ffc8)
+     - 31.41, 16.13, 11.84 and 40.66 mV at tt, slow_cold, slow_hot and fast_hot; 16.13 mV at
+       slow_cold with 1.7 us
    * - release, code 28, tt, nominal and five samples, 0.7 us
      -
      - 480 s for the six runs (db3ffc8)
