@@ -15,12 +15,12 @@ hybrid LDO release: a forced code held at 1 mA until VOUT has settled, then hand
 * code 28 runs its release down to zero and 300 ns beyond at tt alone, for the code_max window. It
 * reached zero 2.56 us after the release in the clean-clone run of commit 664492f, so the run ends
 * 3.1 us after it, a unit or more after the window closes.
-*
+
 * every other run stops once the analog loop has taken over, which the post checks. VOUT was lowest
-* 0.32 and 0.75 us after the release of code 28 at slow_cold and fast_hot, and 1.21 to 1.42 us after
-* that of code 40 at every corner (extracted core, runs on commit 1119618 with the
-* held levels below). At slow_hot code 28 sits just below the load, and VOUT first passes its
-* settled value in a released unit's dip 1.2 us after the release
+* 0.32 and 0.75 us after the release of code 28 at slow_cold and fast_hot, and 1.21 to 1.42 us
+* after that of code 40 at every corner (extracted core, commit 1119618 with the held levels below).
+* At slow_hot code 28 sits just below the load, and VOUT first passes its settled value in a
+* released unit's dip 1.2 us after the release
 .param hot=0
 .param to_zero={code == 28 && abs(vdd - 1.2) < 0.05}
 .param after28={vdd < 1.15 ? (hot ? 1.6u : 0.7u) : vdd < 1.26 ? 0.7u : 1.0u}
