@@ -14,6 +14,7 @@ import sys
 CORNERS = {
     "tt": ("tt", "typ", "typ", 27, 1.2),
     "slow_cold": ("ss", "wcs", "wcs", -20, 1.1),
+    "slow_hot": ("ss", "wcs", "wcs", 85, 1.1),
     "fast_hot": ("ff", "bcs", "bcs", 85, 1.32),
     # crossings that the specification's ranges allow
     "slow_cold_1v32": ("ss", "wcs", "wcs", -20, 1.32),
