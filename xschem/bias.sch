@@ -13,8 +13,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13
 T {half a unit into M1, to save current} -160 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} 20 -200 0 1 {name=l2 lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {short diode: its threshold sits about 0.15 V above M2's and moves with the process (higher at ss, lower at ff), which offsets the spread of R1} -160 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow diode at about 60 times M2's current density: its vgs rises with temperature while M2's falls, and its narrow-channel threshold is higher at ss and lower at ff, against the spread of R1} -160 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 N 20 -170 20 -60 {lab=ns}
@@ -31,7 +31,7 @@ T {pmos unit diode, the VBP reference} 240 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l6 lab=VIN}
 C {lab_pin.sym} 220 -200 0 1 {name=l7 lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long, at a quarter of M1's current density, so the drop over R1 is M1's extra threshold plus a ptat part} 260 -20 0 0 0.2 0.2 {}
+T {wide and long, in weak inversion; its drain sits one VBP below VIN, so R1's drop is kept under 0.35 V for saturation at slow_hot and 1.1 V} 260 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
 N 220 -170 220 -120 {lab=VBP}
 N 220 -120 220 -30 {lab=VBP}
@@ -46,8 +46,8 @@ N 160 -260 360 -260 {lab=VBP}
 N 360 -260 360 -200 {lab=VBP}
 N 360 -200 380 -200 {lab=VBP}
 C {lab_pin.sym} 220 -120 0 1 {name=l9 lab=VBP}
-C {sg13g2_pr/rppd.sym} 220 110 0 0 {name=R1 w=1e-6 l=138e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {36 kohm, sets about 4.6 uA at tt} 260 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 220 110 0 0 {name=R1 w=1e-6 l=210e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {55 kohm, sets 4.2 uA at tt} 260 90 0 0 0.2 0.2 {}
 N 220 30 220 80 {lab=nr}
 C {lab_pin.sym} 220 50 0 1 {name=l10 lab=nr}
 C {lab_pin.sym} 220 140 0 1 {name=l11 lab=VSS}
