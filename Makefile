@@ -61,12 +61,12 @@ build/blocks/.spiceinit:
 BLOCK_BENCHES := $(filter-out benches/blocks/ctrl_%,$(wildcard benches/blocks/*.sp))
 
 # every block bench once, outside CI; logs in build/blocks. A deck named *_tt is also
-# written at slow_cold and fast_hot by scripts/corner_deck.py and run from build/blocks
+# written at slow_cold, slow_hot and fast_hot by scripts/corner_deck.py and run from build/blocks
 blocks: $(LEAVES:%=build/xschem/sub/%.spice) build/blocks/.spiceinit ctrl scripts/corner_deck.py
 	@rm -f build/blocks/*.sp
 	@for deck in $(BLOCK_BENCHES); do \
 	  name=$$(basename $$deck .sp); cp $$deck build/blocks/$$name.sp; \
-	  case $$name in *_tt) for corner in slow_cold fast_hot; do \
+	  case $$name in *_tt) for corner in slow_cold slow_hot fast_hot; do \
 	    python3 scripts/corner_deck.py $$deck $$corner build/blocks/$${name%_tt}_$$corner.sp || exit 1; done;; esac; done
 	@for deck in build/blocks/*.sp; do \
 	  name=$$(basename $$deck .sp); echo "== $$name"; \

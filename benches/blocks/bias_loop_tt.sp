@@ -67,18 +67,22 @@ foreach il 0.2m 2m
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
   meas ac fu when tdb=0
-  let ota_gain = mag(v(xcore.ota)/v(fbx))
-  let buffer_gain = mag(v(xcore.gate)/v(xcore.ota))
-  let pass_gain = mag(v(vout)/v(xcore.gate))
-  meas ac ota_db find ota_gain at=5e6
-  meas ac buffer_db find buffer_gain at=5e6
-  meas ac pass_db find pass_gain at=5e6
-  echo "stage_gains_$il = $&ota_db $&buffer_db $&pass_db"
   meas ac phfu find tph at=fu
+  * stage gains at 5 MHz, above the r-c branch's zero and below the crossover
+  let ota_ratio = mag(v(xcore.ota)/v(fbx))
+  let buffer_ratio = mag(v(xcore.gate)/v(xcore.ota))
+  let pass_ratio = mag(v(vout)/v(xcore.gate))
+  meas ac ota_gain find ota_ratio at=5e6
+  meas ac buffer_gain find buffer_ratio at=5e6
+  meas ac pass_gain find pass_ratio at=5e6
+  echo "ota_gain_$il = $&ota_gain"
+  echo "buffer_gain_$il = $&buffer_gain"
+  echo "pass_gain_$il = $&pass_gain"
   let pm = 180 + phfu - 360*floor((360 + phfu)/360)
   let fu_mhz = fu/1e6
   echo "fu_mhz_$il = $&fu_mhz"
   echo "pm_deg_$il = $&pm"
+  * a failed meas keeps its old value, so both are cleared for the next load
   let fu = 0
   let phfu = 0
 end

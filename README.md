@@ -52,7 +52,8 @@ unit at a time.
 | ladder | xschem | compensated rppd divider, fb at 1/3 (23 kOhm at the tap) and a separate threshold string for 0.84 and 0.96 V |
 | cmp_sa | xschem | static PMOS preamplifier before a PMOS-input StrongARM and SR latch |
 | array_unit, array_bias | xschem | PMOS unit and driver; the drivers' low level comes from a replica unit, 36 to 44 uA a unit over the corners (array_unit block benches, schematic) |
-| bias, clk_buf, cap_out | xschem | constant-gm reference with start-up, clock inverter chain, 199 pF of cap_cmim |
+| bias | xschem | a narrow NMOS diode at high current density against a weak-inversion NMOS over rppd, with start-up, for a unit current that holds the loop's crossover within 1.2 times over the corners at 0.2 mA (`doc/notes/bias-loop-gm-spread.md`) |
+| clk_buf, cap_out | xschem | clock inverter chain, 199 pF of cap_cmim |
 | pmos_array, ldo_analog, hybrid_ldo | SPICE | the levels above the leaves |
 | ldo_ctrl | SystemVerilog | step, wait, halve after step-ups, one unit every 5 cycles under a high flag after a hold, hold and release (one unit every 11 cycles), override with clamp |
 
@@ -147,7 +148,7 @@ that the locked limits name, and holds each figure to the specification. Its las
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which also lists every part of the specification that is not built yet.
 
-Other targets: `make blocks` runs every block bench of `benches/blocks` once, and each `*_tt` deck also at slow_cold and fast_hot through `scripts/corner_deck.py`, with
+Other targets: `make blocks` runs every block bench of `benches/blocks` once, and each `*_tt` deck also at slow_cold, slow_hot and fast_hot through `scripts/corner_deck.py`, with
 logs in `build/blocks`; `make crossings` runs each block's shortest bench at the corner crossings
 that the sign-off corners leave out (`doc/crossings.rst`); `make ctrl` builds the controller's co-simulation and gate-level views;
 `make layout` draws the analog loop's core in Magic (`doc/ldo_core_layout.md`), and
