@@ -47,7 +47,9 @@ corners at 0.2 mA and 1.57 times at 2 mA, against 1.61 and 2.18. The bias starts
 supply ramp at every corner, and VBN settles 0.65 to 0.88 us after the ramp starts (start-up
 bench). Note that at slow_hot and 1.1 V M2's drain, one VBP below VIN, is only 2 mV
 above its saturation voltage (gm/gds 18), so R1 cannot be shortened for more current without
-putting M2 in triode there.
+putting M2 in triode there. Under mismatch (30 seeds of the kit's mismatch models at tt, design
+deck) the unit current varies by 3.4 % at one sigma, against 2.7 % for the constant-gm block, mostly
+from M1's small gate area.
 
 Other references were tried in design decks at the four corners. The law is the unit current over
 its tt value at slow_cold, slow_hot and fast_hot, and the spread is the largest over the smallest
