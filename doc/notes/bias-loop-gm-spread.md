@@ -41,8 +41,8 @@ the figures are:
 | slow_hot | 16.5 (16.5) | 21.8 (21.8) | 67.0 (67.1) | 234.0 |
 | fast_hot | 17.5 (26.2) | 34.0 (47.5) | 56.7 (50.6) | 240.7 (322.2) |
 
-Figures in parentheses are the constant-gm bias's, from the same benches at commit f25eea3 (the
-quiescent current from the clean-clone run of 2443b40). The crossover spreads 1.17 times over the
+Figures in parentheses are the constant-gm bias's, from the same benches at commit f25eea3 (its
+quiescent figures are earlier measurements of the same design, not rerun). The crossover spreads 1.17 times over the
 corners at 0.2 mA and 1.57 times at 2 mA, against 1.61 and 2.18. The bias starts during the 1 us
 supply ramp at every corner, and VBN settles 0.65 to 0.88 us after the ramp starts (start-up
 bench). Note that at slow_hot and 1.1 V M2's drain, one VBP below VIN, is only 2 mV
