@@ -306,8 +306,42 @@ def flags(run):
     return found
 
 
+# ngspice falls back to a transient operating point when gmin and source stepping fail, and says so
+# only in this note; the latches then start wherever that transient left them
+TRANSIENT_OP = "Transient op started"
+
+
+def iq(run):
+    """Mean supply current over whole clock periods at no load, with the code at zero and both flags
+    clear, from an operating point that ngspice found as such."""
+    if TRANSIENT_OP in (run.folder / "run.log").read_text(errors="replace"):
+        raise WaveformError("the operating point failed and ngspice took a transient one, so the "
+                            "latches do not start from a defined state")
+    start, stop, period = run.mark("window_start"), run.mark("window_stop"), run.mark("period")
+    periods = (stop - start) / period
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise WaveformError(f"the window spans {periods:g} clock periods, not a whole number of them")
+
+    instants = run.clock_instants(start, stop)
+    codes = measure.codes(run.wave, COUNT_PINS, instants, run.supply)
+    if codes.any():
+        raise WaveformError(f"the array code is {measure.distinct(codes)} in the window, so the regulator is not idle")
+    for pin in ("v(flag_lo)", "v(flag_hi)"):
+        if measure.flags_set(run.wave, pin, instants, run.supply):
+            raise WaveformError(f"{pin} is set in the window, so the regulator is not idle")
+    vout = mean(run.wave, "v(vout)", start, stop)
+    if abs(vout - measure.VOUT_TARGET) > 0.030:
+        raise WaveformError(f"VOUT averages {vout:.4f} V in the window, not within 30 mV of {measure.VOUT_TARGET} V")
+
+    # the source delivers current out of its positive node, which ngspice reads as negative
+    current = -mean(run.wave, "i(vsupply)", start, stop)
+    if current <= 0:
+        raise WaveformError(f"the supply takes in {-current * 1e6:.3g} uA instead of delivering it")
+    return {"iq_ua": [current * 1e6]}
+
+
 BENCHES = {"function": function, "step": step, "ripple": ripple, "startup": startup, "readback": readback,
-           "flags": flags, "step_short": step_short, "release": release}
+           "flags": flags, "step_short": step_short, "release": release, "iq": iq}
 
 
 def main(arguments):

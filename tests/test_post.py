@@ -373,3 +373,55 @@ def test_startup_is_the_later_of_bias_and_vout(tmp_path):
 def test_startup_fails_while_the_bias_still_moves(tmp_path):
     with pytest.raises(post.WaveformError):
         post.startup(startup_run(tmp_path, 600e-9))
+
+
+IQ_MARKS = {"window_start": DELAY + 4 * PERIOD, "window_stop": DELAY + 8 * PERIOD}
+
+
+def iq_run(folder, supply_current, vout=0.9, code=0, note=""):
+    time = numpy.linspace(0, DELAY + 8 * PERIOD, 8201)
+    columns = {"time": time, "i(vsupply)": supply_current(time), "v(vout)": vout + 0 * time,
+               "v(flag_lo)": 0 * time, "v(flag_hi)": 0 * time, **code_columns(time, code + 0 * time.astype(int))}
+    run = write_run(folder, "iq", columns, IQ_MARKS)
+    if note:
+        with open(folder / "run.log", "a") as log:
+            log.write(note + "\n")
+    return run
+
+
+def clock_pulses(time, standing, pulse, width):
+    """Supply current with a pulse at each rising clock edge, as the clocked blocks draw it."""
+    phase = numpy.mod(time - DELAY, PERIOD)
+    return -(standing + numpy.where(phase < width, pulse, 0.0))
+
+
+def test_iq_averages_whole_periods(tmp_path):
+    run = iq_run(tmp_path, lambda time: clock_pulses(time, 200e-6, 300e-6, 1e-9))
+    assert post.iq(run)["iq_ua"][0] == pytest.approx(230, abs=0.2)
+
+
+@pytest.mark.parametrize("change", [{"note": "Note: Transient op started"}, {"code": 3}, {"vout": 0.85}])
+def test_iq_refuses_a_regulator_that_is_not_idle(tmp_path, change):
+    with pytest.raises(post.WaveformError):
+        post.iq(iq_run(tmp_path, lambda time: -200e-6 + 0 * time, **change))
+
+
+def test_iq_refuses_a_supply_that_takes_current(tmp_path):
+    with pytest.raises(post.WaveformError):
+        post.iq(iq_run(tmp_path, lambda time: 200e-6 + 0 * time))
+
+
+def test_iq_refuses_a_window_of_part_periods(tmp_path):
+    run = iq_run(tmp_path, lambda time: -200e-6 + 0 * time)
+    run.marks["window_stop"] = DELAY + 7.5 * PERIOD
+    with pytest.raises(post.WaveformError):
+        post.iq(run)
+
+
+def test_iq_fails_on_a_garbled_waveform(tmp_path, monkeypatch, capsys):
+    iq_run(tmp_path, lambda time: -200e-6 + 0 * time)
+    data = tmp_path / "iq.data"
+    data.write_text(data.read_text().replace("e-04", "e-0x", 1))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["iq"]) == 1
+    assert "not a number" in capsys.readouterr().err
