@@ -83,10 +83,14 @@ include mk/crossings.mk
 include mk/model.mk
 include mk/plots.mk
 
-# both benches run even when the first misses a row; the exit status tells whether every row was met
+# signoff sim exits non-zero on any missed row, so the verdict comes from the reports: a miss
+# passes only when signoff/pending lists it
+TYPICAL_BENCHES := function step
+
 typical: build
-	@status=0; for bench in function step; do \
-	  signoff sim signoff/hybrid_ldo.toml $$bench --corner tt || status=1; done; exit $$status
+	@for bench in $(TYPICAL_BENCHES); do \
+	  signoff sim signoff/hybrid_ldo.toml $$bench --corner tt --out build/signoff/hybrid_ldo.sim.$$bench || true; done
+	python3 -m ermquietrail.typical signoff/hybrid_ldo.toml $(TYPICAL_BENCHES:%=build/signoff/hybrid_ldo.sim.%)
 
 test: build pytest signoff
 

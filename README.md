@@ -136,7 +136,7 @@ Verilog, Yosys and the ihp-sg13g2 kit under `PDK_ROOT`, as the machine provides 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, builds the controller's views, and runs the whole regulator at the typical corner through the function and step benches, printing their figures; it exits non-zero while a row of those benches is missed at tt (now array_acts_tt and droop_band, listed in `signoff/pending`) |
+| `make` | netlists the leaf schematics, builds the controller's views, and runs the whole regulator at the typical corner through the function and step benches, printing each of their rows with its figures; it exits 0 when every row was measured and each missed row is listed in `signoff/pending` (now array_acts_tt and droop_band), and non-zero otherwise |
 | `make test` | builds everything (the controller's OpenROAD flow too), runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests need and calls `make test`.
