@@ -1,6 +1,6 @@
-# each block's shortest bench at the corners that the specification's ranges
-# allow but the three sign-off corners do not visit; outside CI, logs in build/crossings
-CROSSINGS ?= slow_cold_1v32 fast_hot_1v1 slow_passives_bcs fast_passives_wcs
+# each block's shortest bench at the corners that the specification's ranges allow but the block
+# benches' own corners (tt, slow_cold, fast_hot) do not visit; outside CI, logs in build/crossings
+CROSSINGS ?= slow_cold_1v32 fast_hot_1v1 slow_passives_bcs fast_passives_wcs slow_hot fast_cold
 CROSSING_BENCHES := buf_sf_tt ladder_ac cmp_clocked_tt array_unit_tt
 
 .PHONY: crossings

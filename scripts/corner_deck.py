@@ -20,6 +20,8 @@ CORNERS = {
     "fast_hot_1v1": ("ff", "bcs", "bcs", 85, 1.1),
     "slow_passives_bcs": ("ss", "bcs", "bcs", -20, 1.1),
     "fast_passives_wcs": ("ff", "wcs", "wcs", 85, 1.32),
+    "slow_hot": ("ss", "wcs", "wcs", 85, 1.1),
+    "fast_cold": ("ff", "bcs", "bcs", -20, 1.32),
 }
 
 
