@@ -345,3 +345,119 @@ The unit stays between 34 and 44 uA in every column, so the spread is 1.3 to 1 r
 ground, which is the end of its range, so the unit runs at full gate drive there and the replica no
 longer sets its current. slow_cold is already within 60 mV of that limit. ``fast_passives_wcs`` gives
 the lowest unit current (33.9 uA) and the slowest turn-on (448 ps).
+
+Slow transistors hot and fast transistors cold
+----------------------------------------------
+
+Two more crossings turn the temperature of each transistor corner around. ``slow_hot`` is the
+fourth sign-off corner, which the regulator's benches visit but the block benches did not, and
+``fast_cold`` keeps the fast corner's passives and supply at -20 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - rppd, cap_cmim
+     - Temperature
+     - VIN
+   * - ``slow_hot``
+     - ss
+     - wcs
+     - 85 C
+     - 1.1 V
+   * - ``fast_cold``
+     - ff
+     - bcs
+     - -20 C
+     - 1.32 V
+
+The figures below come from one run of ``make crossings CROSSINGS="slow_hot fast_cold"`` at commit
+88f9e8b (schematic netlists with estimated wire loads, 89 CPU-seconds for the eight runs). They are
+kept apart from the tables above, which were run on an earlier design with the OTA's mid-band
+resistor at 25 kOhm (22.5 kOhm at 88f9e8b).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - ``buf_sf`` figure
+     - slow_hot
+     - fast_cold
+   * - VOUT at 0.2 / 2 mA (V)
+     - 0.897 / 0.892
+     - 0.904 / 0.902
+   * - Gate at 2 mA (V)
+     - 0.400
+     - 0.744
+   * - Gate below VIN at 0.2 mA (mV)
+     - 488
+     - 411
+   * - Gate floor, pass current at VSD = 0.2 V (V, mA)
+     - 0.252, 4.16
+     - 0.327, 10.77
+   * - Gate top below VIN, pass current (mV, uA)
+     - 0.1, 0.003
+     - 0.0, 0.002
+   * - Crossover at 0.2 / 1 / 2 mA (MHz)
+     - 15.7 / 21.7 / 21.4
+     - 26.2 / 40.4 / 49.9
+   * - Phase margin at 0.2 / 1 / 2 mA (deg)
+     - 71.5 / 72.4 / 77.5
+     - 66.2 / 61.6 / 57.5
+   * - Gate pole at 0.2 / 1 / 2 mA (MHz)
+     - 202 / 464 / 665
+     - 225 / 500 / 711
+   * - Gate pole over crossover at 0.2 / 1 / 2 mA
+     - 12.9 / 21.4 / 31.1
+     - 8.6 / 12.4 / 14.3
+   * - PSRR at 10 kHz, 1 mA, 1.1 V (dB)
+     - 28.7 (miss)
+     - 34.1
+   * - ``ladder_ac`` fb/VOUT at 160 MHz against 10 Hz (dB)
+     - 0.01
+     - -0.33
+   * - ``ladder_ac`` phase at 160 MHz, most negative phase to 160 MHz (deg)
+     - 0.47, -0.18
+     - 0.53, -1.30
+   * - ``cmp_clocked`` decision, rise / fall (ps)
+     - 791 / 896
+     - 322 / 367
+   * - ``cmp_clocked`` clock buffer delay (ps)
+     - 127
+     - 69
+   * - ``cmp_clocked`` current per comparator (uA)
+     - 8.0
+     - 11.5
+   * - ``cmp_clocked`` kickback on tap / reference (mV)
+     - 1.9 / 1.9
+     - 3.4 / 3.6
+   * - ``cmp_clocked`` A / B at 299 ns
+     - high / low
+     - high / low
+   * - ``array_unit`` on-current at VSD = 0.2 V (uA)
+     - 34.6
+     - 41.5
+   * - ``array_unit`` driver low level (V)
+     - 0.013
+     - 0.477
+   * - ``array_unit`` replica current (uA)
+     - 8.6
+     - 11.5
+   * - ``array_unit`` leakage of 64 units (nA)
+     - 1.7
+     - 0.34
+   * - ``array_unit`` gate fall / rise (ps)
+     - 368 / 605
+     - 277 / 285
+   * - ``array_unit`` drain current on / off (ps)
+     - 334 / 264
+     - 274 / 89
+
+PSRR at slow_hot is 28.7 dB, below the specification's 30 dB, and it is the lowest of every
+column (``doc/notes/psrr-slow-hot.md``). The buffer meets its range and its gate pole budget at
+both crossings, with the smallest ratio (8.6) at ``fast_cold`` and 0.2 mA, and the crossover at
+0.2 mA stays above 13 MHz. The ladder stays flat within 1 dB and 5 degrees, and both comparators
+decide within 1 ns and read correctly at the end of the run. At slow_hot the array replica holds the
+drivers' low level 13 mV above ground, close to the end of its range that ``slow_passives_bcs``
+reaches, and the unit carries 34.6 uA.
