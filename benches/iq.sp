@@ -13,8 +13,10 @@ hybrid LDO quiescent current: no load, clock running, controller as transistors,
 .csparam clock_delay={clock_delay} window_start={window_start} window_stop={window_stop}
 
 * KLU finds the operating point of the controller's kit cells in 38 s against 54 s, and runs the
-* transient 1.5 times as fast, with the same current to five digits
-.option klu
+* transient 1.5 times as fast, with the same current to five digits. The first Newton attempt from
+* zero fails at every corner, and with the budget's sources in place it once settled on a false
+* point where the controller returned 237 uA to VIN, so the operating point begins with gmin stepping
+.option klu noopiter
 .tran 1n {window_stop}
 
 .control
