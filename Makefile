@@ -82,6 +82,7 @@ include mk/flow.mk
 include mk/crossings.mk
 include mk/model.mk
 include mk/plots.mk
+include mk/budget.mk
 
 # signoff sim exits non-zero on any missed row, so the verdict comes from the reports: a miss
 # passes only when signoff/pending lists it

@@ -155,6 +155,8 @@ that the sign-off corners leave out (`doc/crossings.rst`); `make ctrl` builds th
 `make flow` takes the controller through the kit's OpenROAD flow (`doc/flow.rst`) and converts the
 routed netlist for the quiescent bench, and `make build` runs it. `make model-map` runs the model
 bench at each corner and maps the release and the droop with the fitted model (`doc/model.rst`).
+`make budget` splits the quiescent current by block at the four corners into
+`doc/current_budget.rst`, which the datasheet includes.
 `make plots` draws the datasheet curves into `doc/plots` from the last whole sign-off run in
 `build/signoff/hybrid_ldo`, and `scripts/datasheet_table.py` writes the datasheet's results table
 from that run's report.
