@@ -1,9 +1,10 @@
 Crossings
 =========
 
-The three sign-off corners pair slow transistors with 1.1 V, -20 C and wcs passives, and fast
+The block benches' corners pair slow transistors with 1.1 V, -20 C and wcs passives, and fast
 transistors with 1.32 V, 85 C and bcs passives. The specification's ranges also allow the other
-pairings, so each block's shortest bench is run at four crossings as well:
+pairings, so each block's shortest bench is run at four crossings as well, and at the two that turn
+the temperature around (see the last section):
 
 .. list-table::
    :header-rows: 1
