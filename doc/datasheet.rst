@@ -199,6 +199,27 @@ At slow_cold and 2 mA the pass device runs at the 0.2 V dropout (VSD 204.9 mV ag
 213.0 mV), so it sits 8.1 mV into triode there; its gate is then at 0.361 V, held by the buffer's
 output device (buf_sf xm1, 96.4 mV from its edge).
 
+Quiescent current by block
+--------------------------
+
+``make budget`` runs the quiescent bench at each corner and then simulates a copy of each run's
+sign-off deck (``python3 -m ermquietrail.budget``) in which every block draws its VIN current
+through a zero-volt source of its own. Whole blocks are found by their cells, and the parts of the
+core and of the comparators by the roles of their devices: the OTA's tail at the input pair's
+common source, its cascode bias at the cascodes' gates and its folded branches above the
+cascodes; the buffer's standing current as the VBP-gated device on the pass gate, its clamp as the
+NMOS follower from VIN with its bias, and the diode and shunt loop as the other devices on or around
+the pass gate; the comparator's preamplifier at its input pair's common source, its clock inverter
+on CLK, and its latch as the rest. The script stops when a role finds no device, when a device that
+draws from VIN fits no role, and when the blocks from VIN do not add up to the supply's current
+within 1 %. The pass device's row is the current that the blocks on VOUT draw, of which the ladder
+and array_bias are also shown. The first table is the mean over the quiescent bench's two clock
+periods, and the second the operating point from which it starts, with the clock low and the
+controller in reset. Both come from ``make budget`` at commit bad6de5 (extracted core, the other
+blocks' schematics, the routed controller as kit cells).
+
+.. include:: current_budget.rst
+
 Area
 ----
 
