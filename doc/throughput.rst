@@ -143,6 +143,51 @@ own, so that the highest code after the release has ended can be shown; the plan
 does not reach code zero. The longest single run is the release of code 28 at slow_cold, 7.1 CPU
 minutes. The whole ``.ci/run`` was not run, so its time is not measured here.
 
+Quiescent bench from the operating point
+----------------------------------------
+
+The quiescent bench of commit c7d4c74 starts from the operating point, with the clock low and the
+controller held in reset, and runs 62 ns. The reset is released after two clock periods, the reset
+synchroniser lets go two falling edges later, and the supply current is averaged over the two whole
+periods from 42 to 62 ns; the post refuses a run whose operating point ngspice found by a
+transient, or whose code, flags or VOUT are not those of the idle regulator. The operating point is
+the larger part of the run: 54 CPU-seconds with ngspice's default sparse solver and 38 s with KLU,
+which also runs the transient about 1.5 times as fast and gives the same current to five digits.
+The bench before it averaged 250 to 500 ns of a 500 ns run. Both decks simulate the extracted core,
+the other blocks' schematics and the routed controller as kit cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 500 ns bench (f25eea3)
+     - 62 ns bench (6903af1)
+   * - tt
+     - 235.963 uA, 686 s
+     - 236.008 uA, 90 s
+   * - slow_cold
+     - not run
+     - 177.586 uA, 87 s
+   * - slow_hot
+     - not run
+     - 231.784 uA, 79 s
+   * - fast_hot
+     - not run
+     - 322.108 uA, 81 s
+
+Each time is the user time of ``signoff sim -j 1 signoff/hybrid_ldo.toml iq --corner C``, the core's
+extraction included, while other simulations shared the machine. At tt the two benches differ by
+0.045 uA (0.02 %). Commit c7d4c74 only starts the operating point with gmin stepping, which every
+corner had used anyway: ``signoff sim -j 2 signoff/hybrid_ldo.toml iq`` then gave the same four
+figures to the last digit printed in 261 CPU-seconds for the four corners (65 to 67 s of ngspice
+each) and 2.3 minutes of wall time.
+
+``make budget`` at commit bad6de5 took 827 CPU-seconds and 13.8 minutes, one run at a time: the
+four iq runs, and the four budget decks with a zero-volt source in each block's supply (66, 99, 78
+and 317 s at tt, slow_cold, slow_hot and fast_hot). The budget deck at fast_hot takes 612 time points
+against the iq run's 378 over the same 62 ns. The budget decks start from the operating point that
+the iq run printed, because with their sources in place gmin and source stepping both failed at tt.
+
 Bench CPU times of commit 2443b40
 ---------------------------------
 
