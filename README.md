@@ -137,7 +137,7 @@ Verilog, Yosys and the ihp-sg13g2 kit under `PDK_ROOT`, as the machine provides 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, builds the controller's views, and runs the whole regulator at the typical corner through the function and step benches, printing their figures; it exits non-zero while a row of those benches is missed at tt (now array_acts_tt and droop_band, listed in `signoff/pending`) |
+| `make` | netlists the leaf schematics, builds the controller's views, and runs the whole regulator at the typical corner through the function and step benches, printing each of their rows with its figures; it exits 0 when every row was measured and each missed row is listed in `signoff/pending` (now array_acts_tt and droop_band), and non-zero otherwise |
 | `make test` | builds everything (the controller's OpenROAD flow too), runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests need and calls `make test`.
@@ -156,6 +156,8 @@ that the sign-off corners leave out (`doc/crossings.rst`); `make ctrl` builds th
 `make flow` takes the controller through the kit's OpenROAD flow (`doc/flow.rst`) and converts the
 routed netlist for the quiescent bench, and `make build` runs it. `make model-map` runs the model
 bench at each corner and maps the release and the droop with the fitted model (`doc/model.rst`).
+`make budget` splits the quiescent current by block at the four corners into
+`doc/current_budget.rst`, which the datasheet includes.
 `make plots` draws the datasheet curves into `doc/plots` from the last whole sign-off run in
 `build/signoff/hybrid_ldo`, and `scripts/datasheet_table.py` writes the datasheet's results table
 from that run's report.
