@@ -329,3 +329,98 @@ clone of the commit that the README's results table names (extracted core, capac
      - serious
      - See row 26.
      - ``release`` bench, codes 28 and 40 (one to two times the load's unit count).
+
+Fourth round
+------------
+
+The regulator was run at the crossings of the specified ranges that the three corners never pair,
+split by block with operating points, loop breaks and ``.noise`` of the sign-off decks, and the
+revised plan was read by a reviewer who had no part in it. Rows 34 to 44 are the cases of that
+round and those found while answering them. Figures name their run as in the third round; ``deck``
+is a design deck built from the sign-off psrr deck, with the loop opened at fb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - At ss, wcs passives, 85 C and 1.1 V the built design missed PSRR (28.7 dB against 30) and
+       came within a few per cent of the noise, droop and quiescent limits.
+     - serious
+     - A fourth locked corner, slow_hot. Every row runs there, and the step's mismatch samples run at
+       tt and slow_hot.
+     - Every row at four corners in CI; rows ``step_short_*`` and ``step_margin`` at tt and slow_hot.
+   * - 35
+     - The pass gate moved against VIN (-0.34 V/V at slow_hot): the OTA output copied its PMOS
+       mirror's diode node, which follows VIN, and the inverting buffer turned it round.
+     - serious
+     - The fold's mirror is the NMOS sinks, so the output copies a node referred to VSS; the top of
+       each folded branch is a source from VBP, the x-side source's drain is set at the output
+       side's level by 12.5 kOhm, and a 0.3-unit source balances the sinks
+       (``doc/notes/psrr-gate-against-vin.md``).
+     - Rows ``psrr`` and ``psrr_aim`` (36 dB, every corner, 1.1 V) and ``gate_follow`` (slow_hot);
+       row ``offset`` of ``ldo_core`` for the balance.
+   * - 36
+     - The constant-gm bias followed the rppd corner the wrong way, so the loop's crossover spread
+       1.6 times over the corners at one load and fast_hot drew 322 uA.
+     - serious
+     - A narrow NMOS diode at high density against a weak-inversion NMOS over rppd
+       (``doc/notes/bias-loop-gm-spread.md``).
+     - ``stability`` bench (crossover per load in its log); ``startup`` bench and the ``bias_start``
+       block bench at every corner.
+   * - 37
+     - The droop's budget by the crossover formula overstated it; by the fitted transconductance
+       slow_hot needed 1.39 times today's.
+     - serious
+     - The flat bias and a 100u/0.8u input pair (``doc/notes/droop-band-40mv.md``, fourth attempt).
+     - Rows ``droop_band`` (listed) and ``step_margin`` at tt and slow_hot.
+   * - 38
+     - Output noise of 76.2 uVrms at slow_hot, nearly all the OTA's flicker noise (PMOS mirror 40 %,
+       input pair 36 %).
+     - moderate
+     - The PMOS mirror left the signal path, the pair's area rose from 72 to 80 um2 a side.
+     - Rows ``noise`` and ``noise_aim`` (70 uVrms, every corner).
+   * - 39
+     - Quiescent current was held at tt only, and its bench took 600 CPU-seconds.
+     - serious
+     - The quiescent bench starts from the operating point and averages two clock periods; a row
+       holds the specification's 250 uA at every corner; ``make budget`` splits the current by block
+       (``doc/current_budget.rst``).
+     - Rows ``quiescent`` and ``quiescent_corners``; ``tests/test_budget.py``.
+   * - 40
+     - The release post took dips from runs whose window closed before VOUT came down (-22.6 to
+       -86.0 mV at fast_hot, seed 7), and the held VOUT of slow_hot was slow_cold's.
+     - serious
+     - The post refuses a run that ends before VOUT has passed below its settled value and turned
+       back; each corner starts from its own frozen-code level; code 28 runs to zero at tt only.
+     - ``tests/test_post.py``; ``release`` bench (``doc/notes/release-window-before-take-over.md``).
+   * - 41
+     - ``make``, a new user's first command, exited non-zero on rows that are listed misses.
+     - minor
+     - It prints every row with its figure and fails only on a miss that is not listed.
+     - ``tests/test_typical.py``.
+   * - 42
+     - With the fold mirror, the diode sat 70 to 100 mV above the output sink's drain, which put
+       +10 to +16 mV of systematic error on VOUT (deck).
+     - serious
+     - A 1.2u/2u source from VBP into the diode; a low-voltage cascode on the diode side was tried and
+       has no headroom at slow_hot.
+     - Row ``offset`` of ``ldo_core``; rows ``dc_error`` and ``function``.
+   * - 43
+     - The pass device is in triode at 2 mA and the 0.2 V dropout at the slow corners, where its own
+       gain and PSRR at 2 mA fall.
+     - moderate
+     - Not fixed: twice the width costs 3 degrees of phase margin at fast_hot and still leaves
+       slow_hot in triode (``doc/notes/pass-device-triode-at-dropout.md``).
+     - Row ``pass_saturation``, listed in ``signoff/pending``.
+   * - 44
+     - Four corners at the three-corner bench lengths would take about 180 CPU-minutes.
+     - serious
+     - dcerr's runs at the project's tolerance, the start-up ended at 1.8 us, the release of code 28
+       to zero at tt only, and the quiescent bench from the operating point.
+     - ``doc/throughput.rst``; the measured time of the whole ``.ci/run``.
