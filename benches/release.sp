@@ -38,7 +38,7 @@ iload vout 0 dc 1m pwl(0 0 {load_on} 0 {load_on+1n} 1m)
 * frozen-code operating points at 1 mA by corner (benches/common/analog.spice with frozen.spice, as
 * the noise bench's check prints them), so that the force starts near its own settled state and the
 * ota starts on its clamp. slow_cold and slow_hot share their supply, and hot marks the latter
-.param held_vout={code == 40 ? (vdd < 1.15 ? (hot ? 0.967 : 0.989) : vdd < 1.26 ? 1.106 : 1.240) : (vdd < 1.15 ? (hot ? 0.898 : 0.906) : vdd < 1.26 ? 1.041 : 1.197)}
+.param held_vout={code == 40 ? (vdd < 1.15 ? (hot ? 0.967 : 0.989) : vdd < 1.26 ? 1.106 : 1.239) : (vdd < 1.15 ? (hot ? 0.903 : 0.930) : vdd < 1.26 ? 1.050 : 1.182)}
 .ic v(vout)={held_vout}
 
 .control

@@ -462,3 +462,49 @@ both crossings, with the smallest ratio (8.6) at ``fast_cold`` and 0.2 mA, and t
 decide within 1 ns and read correctly at the end of the run. At slow_hot the array replica holds the
 drivers' low level 13 mV above ground, close to the end of its range that ``slow_passives_bcs``
 reaches, and the unit carries 34.6 uA.
+
+After the fold mirror and the flat bias
+---------------------------------------
+
+The tables above come from the design before the OTA's mirror moved to the fold and before the bias
+was made flat over the corners. make crossings was run once more on commit 5f7ac9c (all six
+crossings, schematic netlists, 221 CPU-seconds). The buffer bench's PSRR at 1.1 V is 48.1 to 56.1 dB
+at every crossing, where the slow_hot crossing gave 28.7 dB before, and the loop's crossover and
+phase margin are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Crossover at 0.2 / 1 / 2 mA (MHz)
+     - Phase margin at 0.2 / 1 / 2 mA (degrees)
+     - PSRR (dB)
+   * - slow_cold_1v32
+     - 28.8 / 43.4 / 52.9
+     - 66.3 / 60.8 / 56.3
+     - 48.4
+   * - fast_hot_1v1
+     - 18.1 / 27.7 / 32.2
+     - 69.1 / 68.9 / 70.3
+     - 48.2
+   * - slow_passives_bcs
+     - 31.8 / 44.9 / 47.4
+     - 66.4 / 64.2 / 66.1
+     - 56.1
+   * - fast_passives_wcs
+     - 14.7 / 24.5 / 31.3
+     - 70.9 / 67.7 / 64.1
+     - 48.1
+   * - slow_hot
+     - 20.3 / 27.9 / 27.5
+     - 69.9 / 69.6 / 73.9
+     - 50.6
+   * - fast_cold
+     - 21.1 / 35.2 / 45.4
+     - 68.6 / 64.4 / 59.7
+     - 50.0
+
+The comparator decides in 0.90 ns at slow_hot and 0.92 ns at slow_passives_bcs, and the array unit
+carries 29.6 to 42.5 uA over the crossings. Two cases stay as before: at slow_passives_bcs the
+drivers' low level reaches ground (0.04 mV) and at slow_hot it sits 13 mV above it, the end of the
+replica's range, so the unit runs at full gate drive there.

@@ -48,7 +48,7 @@ C {lab_pin.sym} 160 -370 0 0 {name=l13 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 160 -310 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {1.35 pF, dominant pole} -200 -360 0 0 0.2 0.2 {}
 T {of the reference loop} -200 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -640 0 0 {name=R1 w=0.5e-6 l=450e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -640 0 0 {name=R1 w=0.5e-6 l=420e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -670 0 1 {name=l15 sig_type=std_logic lab=VIN}
 T {234 kOhm: the 0.58 V across it sets the unit current,} 1100 -720 0 0 0.2 0.2 {}
 T {so the units follow rppd alone, within about 10%} 1100 -700 0 0 0.2 0.2 {}

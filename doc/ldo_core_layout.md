@@ -25,29 +25,33 @@ ring.
 | pass | left | dummy, 28 of the pass device, dummy | 5 / 0.13 | VIN |
 | bufp | left | buf M3, buf M2, buf M7 x2, buf M2, buf M6 | 1.25 / 0.13 | VIN |
 | standing | left | buf M8 x5 | 8.8 / 2 | VIN |
-| mirror | left | M8, M9 x2, M8 | 4 / 0.5 | VIN |
+| source1 | left | M8, M9 x2, M8 | 3.75 / 1.8 | VIN |
+| source2 | left | M8, M9 x2, M8 | 3.75 / 1.8 | VIN |
 | bias | left | buf M9, M10 | 4 / 2 | VIN |
+| trim | left | M13 | 1.2 / 2 | VIN |
 | tail | left | M1 x8 | 6 / 2 | VIN |
-| pair1 | left | dummy, M2 x2, M3 x4, M2 x2, dummy | 7.5 / 1.2 | tail |
-| pair2 | left | dummy, M3 x2, M2 x4, M3 x2, dummy | 7.5 / 1.2 | tail |
-| sink1 | right | dummy, M4 x2, M5 x2, dummy | 8.5 / 4 | VSS |
-| sink2 | right | dummy, M5 x2, M4 x2, dummy | 8.5 / 4 | VSS |
-| cas | right | M6 x2, then M7 x2 | 4 / 0.5 | VSS |
+| pair1 | left | dummy, M2 x4, M3 x8, M2 x4, dummy | 6.25 / 0.8 | tail |
+| pair2 | left | dummy, M3 x4, M2 x8, M3 x4, dummy | 6.25 / 0.8 | tail |
+| sink1 | right | dummy, M4 x2, M5 x2, dummy | 4.25 / 2 | VSS |
+| sink2 | right | dummy, M5 x2, M4 x2, dummy | 4.25 / 2 | VSS |
+| cas | right | M7 x2 | 2.5 / 0.5 | VSS |
 | bufn | right | buf M1, buf M12 x2 | 2 / 0.2 | VSS |
 | mirn | right | buf M4, buf M5 | 1 / 0.5 | VSS |
 | clamps | right | buf M10, then buf M11 x4 | 2 / 0.2 | VSS |
-| vcnn | right | M11 | 4 / 0.5 | VSS |
+| vcnn | right | M11 x2 | 1.5 / 0.5 | VSS |
 | vcnb | right | M12 | 4 / 4 | VSS |
 
 Devices are those of ota_fc unless marked buf (buf_sf). The input pair is a common-centroid array
-over two rows, each device in four pairs of fingers that share a drain. The folding sinks are a
-common-centroid array over two rows in the same way. A dummy's gate, source and drain are all on
-its ring's net. The mirror pair is interleaved without dummies, because with two fingers a device
-the interleaved order puts a drain at each end of the row. The buffer's M2 is the 1:56 copy of the
+over two rows, each device in eight pairs of fingers that share a drain. The folding sinks, which
+are the fold's mirror (M4 the diode), are a common-centroid array over two rows in the same way. A dummy's gate, source and drain are all on
+its ring's net. The two sources of the folded branches are interleaved without dummies over two rows, so that the
+output side's drains are shared inside each row and the x side's lie at the row ends, away from the
+output node's capacitance. The buffer's M2 is the 1:56 copy of the
 pass device, so it is drawn in the row right below it with the same length and orientation.
 
-The rppd of the R-C branch is four 13.75 um segments in series inside its own p-tap ring, beside the
-bufn, mirn, clamps and vcn rows. Its two free ends run down their own segments to the first height where a
+The rppd of the R-C branch is four 11.25 um segments in series inside its own p-tap ring, beside the
+bufn, mirn, clamps and vcn rows, and the 12.5 kOhm rppd in the x-side source's drain is two 12.5 um
+segments beside the vcnb row. Its two free ends run down their own segments to the first height where a
 metal4 line fits. The cap_cmim (2 x 2 units of 22.35 um) lies on metal5 and TopMetal1 over the sink
 rows, which use nothing above metal2 there.
 

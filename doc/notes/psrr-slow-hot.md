@@ -7,3 +7,5 @@ The buffer bench `buf_sf_tt` written at the `slow_hot` crossing (ss, wcs passive
 and so follows VIN, and the inverting buffer turns that into a pass gate that moves against VIN.
 The fix is in the OTA, whose output must be referenced
 to VSS at 10 kHz so that VIN ripple no longer reaches the buffer's input. It is not mended here.
+
+The OTA was changed afterwards (`psrr-gate-against-vin.md`), and the same bench at the slow_hot crossing gives 50.6 dB.
