@@ -97,8 +97,9 @@ Operating conditions
      - held low for the first two clock cycles and until VIN has reached 90 %
 
 The sign-off corners are tt (1.2 V, 27 C), slow_cold (ss, 1.1 V, -20 C, worst-case resistors and
-capacitors) and fast_hot (ff, 1.32 V, 85 C, best-case resistors and capacitors). The DC error and
-PSRR rows also run at the other end of the VIN range.
+capacitors), slow_hot (ss, 1.1 V, 85 C, worst-case resistors and capacitors) and fast_hot (ff,
+1.32 V, 85 C, best-case resistors and capacitors). The DC error rows also run at the other end of
+the VIN range, and the PSRR rows run at 1.1 V at every corner.
 
 Operation
 ---------
@@ -132,19 +133,19 @@ the frozen-code operating point tabled in ``benches/release.sp``:
      - tt
      - fast_hot
    * - 28
-     - 0.906 V
-     - 0.898 V
-     - 1.041 V
-     - 1.197 V
+     - 0.930 V
+     - 0.903 V
+     - 1.050 V
+     - 1.182 V
    * - 40
      - 0.989 V
      - 0.967 V
      - 1.106 V
-     - 1.240 V
+     - 1.239 V
 
-At slow_hot a unit carries 34.7 uA, so code 28 (0.97 mA) lies just below the 1 mA load, the pass
-device still carries about 40 uA and the analog loop holds VOUT. These levels come from the noise
-bench's operating point check (commit f25eea3, extracted core).
+At slow_hot a unit carries 35.0 uA, so code 28 (0.98 mA) lies just below the 1 mA load, the pass
+device still carries about 30 uA and the analog loop holds VOUT. These levels come from the noise
+bench's operating point check with the code forced (commit aa81bf6, extracted core).
 
 A digital load on VOUT must tolerate these levels while a code above its current is forced, or the
 forced code must be chosen below the load's unit count (about 25 units at 1 mA).
@@ -165,6 +166,72 @@ the kit's OpenROAD flow (``doc/flow.rst``).
 
 Rows that are not met are listed with their reasons in ``signoff/pending``.
 
+Analog loop at the four corners
+-------------------------------
+
+The figures below come from the sign-off run of commit aa81bf6 (``.ci/run`` in a clean clone,
+extracted core, the other blocks' schematics). PSRR, the gate's tracking and the injection are taken
+at 10 kHz, 1 mA and VIN = 1.1 V at every corner; the tracking is the in-phase share of VIN ripple at
+the pass gate and the injection the gain from VIN to VOUT, both with the loop opened at fb. Noise
+is the ``.noise`` estimate from 10 Hz to 100 kHz at 1 mA with the array code frozen at 0. The
+crossover and the phase margin are those of the loop opened at fb with code 0, and the phase
+margin is the least over 0.2, 1 and 2 mA and the release-start codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - PSRR (dB)
+     - 48.7
+     - 48.7
+     - 51.9
+     - 48.2
+   * - Gate tracking of VIN (V/V)
+     - 0.83
+     - 0.85
+     - 1.02
+     - 0.86
+   * - Open-loop injection (dB)
+     - +6.7
+     - +6.4
+     - -1.2
+     - +5.6
+   * - Output noise (uVrms)
+     - 58.2
+     - 54.3
+     - 65.7
+     - 62.2
+   * - Crossover at 0.2 / 1 / 2 mA (MHz)
+     - 23.7 / 35.6 / 42.7
+     - 25.3 / 36.3 / 39.6
+     - 21.3 / 28.3 / 27.6
+     - 21.9 / 34.0 / 41.4
+   * - Least phase margin (degrees)
+     - 51.3
+     - 56.6
+     - 61.2
+     - 50.8
+   * - Droop and overshoot of the specified step (mV)
+     - 45.1 / 41.5
+     - 39.5 / 37.3
+     - 47.2 / 46.4
+     - 51.9 / 48.0
+   * - Quiescent current, clock running (uA)
+     - 214.7
+     - 199.4
+     - 238.2
+     - 247.3
+
+The crossover at 0.2 mA, where the specified step starts, stays within 1.19 times over the corners
+because the bias holds the loop's transconductance (``doc/notes/bias-loop-gm-spread.md``); at 2 mA
+slow_hot lags, since the pass device runs into triode at the dropout there. The step's mismatch
+samples at slow_hot drooped 44.8 to 49.3 mV and kept 11.1 to 26.1 mV from their own low trip levels
+(rows ``step_short_droop`` and ``step_margin``, tt and slow_hot together).
+
 Saturation margin
 -----------------
 
@@ -179,32 +246,31 @@ the buffer's input clamp (buf_sf xm11, off while the OTA output lies above its l
 bias source of its replica stack (buf_sf xm9) are printed but not judged. The pass device at 2 mA is reported apart as the dropout margin, because at
 slow_cold its VSD is the 0.2 V dropout.
 
-The row ``saturation`` requires at least 30 mV at every corner. The figures below come from the
-sign-off run of commit 2443b40 (``.ci/run`` in a clean clone, schematic core).
+The row ``saturation`` requires at least 30 mV at every corner, and the row ``pass_saturation``
+holds the pass device's own margin at 2 mA at zero or more. The figures below come from the
+sign-off run of commit aa81bf6 (``.ci/run`` in a clean clone, schematic core).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Smallest margin
-     - Device and load
      - Pass device at 2 mA
    * - tt
-     - 109.5 mV
-     - ota_fc xm5 (folding sink), 0.2 mA
-     - 74.1 mV
+     - 114.9 mV
+     - 72.9 mV
    * - slow_cold
-     - 48.6 mV
-     - ota_fc xm6 (fold cascode), 2 mA
-     - -8.1 mV
+     - 69.4 mV
+     - -13.6 mV
+   * - slow_hot
+     - 39.8 mV
+     - -55.4 mV
    * - fast_hot
-     - 42.3 mV
-     - ota_fc xm5 (folding sink), 0.2 mA
-     - 172.9 mV
+     - 33.1 mV
+     - 173.9 mV
 
-At slow_cold and 2 mA the pass device runs at the 0.2 V dropout (VSD 204.9 mV against a Vdsat of
-213.0 mV), so it sits 8.1 mV into triode there; its gate is then at 0.361 V, held by the buffer's
-output device (buf_sf xm1, 96.4 mV from its edge).
+At 1.1 V and 2 mA the pass device runs at the 0.2 V dropout and sits in triode at both slow
+corners; the row is listed in ``signoff/pending`` (``doc/notes/pass-device-triode-at-dropout.md``).
 
 Quiescent current by block
 --------------------------
@@ -230,7 +296,7 @@ blocks' schematics, the routed controller as kit cells).
 Area
 ----
 
-The drawn core, ldo_core, measures 8,051 um2 (``signoff run signoff/ldo_core.toml`` in the run of 2443b40, DRC clean,
+The drawn core, ldo_core, measures 9,107 um2 (``signoff run signoff/ldo_core.toml`` in the run of aa81bf6, DRC clean,
 LVS match). The rest of the regulator is not drawn. Its largest part is the 200 pF output bank, which at the
 kit's 1.5 fF/um2 of cap_cmim needs about 0.134 mm2; that is an estimate from the schematic's
 capacitor sizes, not a drawn figure.
@@ -260,8 +326,9 @@ run folders of the sign-off run that the results table names. Their footers name
 
 .. figure:: plots/loop_gain_tt.png
 
-   Loop gain and phase at 0.2 and 2 mA, code 0, tt. The curves at slow_cold and fast_hot are in
-   ``plots/loop_gain_slow_cold.png`` and ``plots/loop_gain_fast_hot.png``. The 0.2 mA curve shows a
+   Loop gain and phase at 0.2 and 2 mA, code 0, tt. The curves at slow_cold, slow_hot and fast_hot
+   are in ``plots/loop_gain_slow_cold.png``, ``plots/loop_gain_slow_hot.png`` and
+   ``plots/loop_gain_fast_hot.png``. The 0.2 mA curve shows a
    second loop through VREF below 1 MHz (``doc/notes/loop-gain-second-path-through-vref.md``).
 
 .. figure:: plots/psrr.png

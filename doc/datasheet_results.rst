@@ -1,6 +1,6 @@
-.. written by scripts/datasheet_table.py from report.json of the sign-off run of commit 2443b40 (.ci/run in a clean clone, 2026-12-23); do not edit
+.. written by scripts/datasheet_table.py from report.json of the sign-off run of commit aa81bf6 (.ci/run in a clean clone, 2026-12-24); do not edit
 
-.. list-table:: Results of the sign-off run of commit 2443b40 (.ci/run in a clean clone, 2026-12-23)
+.. list-table:: Results of the sign-off run of commit aa81bf6 (.ci/run in a clean clone, 2026-12-24)
    :header-rows: 1
 
    * - Row
@@ -11,73 +11,73 @@
      - Status
    * - function_tt
      - within ±30 mV
-     - -1.709 mV
+     - 1.25 mV
      - tt
      - extracted core, other blocks schematic
      - pass
    * - function
      - within ±30 mV
-     - -6.115 mV
-     - slow_cold
+     - 3.115 mV
+     - fast_hot
      - extracted core, other blocks schematic
      - pass
    * - droop
      - at most 180 mV
-     - 51.78 mV
-     - slow_cold
+     - 51.9 mV
+     - fast_hot
      - extracted core, other blocks schematic
      - pass
    * - overshoot
      - at most 180 mV
-     - 50.73 mV
-     - slow_cold
+     - 48.02 mV
+     - fast_hot
      - extracted core, other blocks schematic
      - pass
    * - ripple
      - at most 3 mVpp
-     - 0.0634 mVpp
+     - 0.06154 mVpp
      - fast_hot
      - extracted core, other blocks schematic
      - pass
    * - ripple_mismatch
      - at most 3 mVpp
-     - 0.01222 mVpp
-     - tt sample 3
+     - 0.01225 mVpp
+     - tt sample 5
      - extracted core, other blocks schematic
      - pass
    * - noise
      - at most 80 uVrms
-     - 70.45 uVrms
-     - fast_hot
+     - 65.69 uVrms
+     - slow_hot
      - extracted core, other blocks schematic
      - pass
    * - dc_error
      - within ±30 mV
-     - -7.407 mV
-     - slow_cold vdd=1.1 sample 4
+     - -6.077 mV
+     - slow_cold vdd=1.1 sample 1
      - extracted core, other blocks schematic
      - pass
    * - psrr
      - at least 30 dB
-     - 31.53 dB
-     - slow_cold vdd=1.1
+     - 48.18 dB
+     - fast_hot vdd=1.1
      - extracted core, other blocks schematic
      - pass
    * - phase_margin
      - at least 45 deg
-     - 50.56 deg
+     - 50.76 deg
      - fast_hot
      - extracted core, other blocks schematic
      - pass
    * - quiescent
      - at most 250 uA
-     - 236 uA
+     - 214.7 uA
      - tt
      - extracted core, other blocks schematic
      - pass
    * - startup
      - at most 5 us
-     - 0.133 us
+     - 0.1364 us
      - fast_hot
      - extracted core, other blocks schematic
      - pass
@@ -89,20 +89,20 @@
      - pass
    * - flag_low
      - within ±10 mV
-     - -2.703 mV
+     - -2.373 mV
      - tt
      - extracted core, other blocks schematic
      - pass
    * - flag_high
      - within ±10 mV
-     - 4.259 mV
+     - 4.261 mV
      - tt
      - extracted core, other blocks schematic
      - pass
    * - model_droop
      - at most 20 %
-     - 6.267 %
-     - fast_hot
+     - 6.516 %
+     - tt
      - model against transistors
      - pass
    * - logic_bench
@@ -149,13 +149,13 @@
      - pass
    * - droop_stretch
      - at most 120 mV
-     - 51.78 mV
+     - 51.9 mV
      - 
      - extracted core, other blocks schematic
      - met, stretch
    * - recovery
      - at most 300 ns
-     - 112.2 ns
+     - 96.66 ns
      - 
      - extracted core, other blocks schematic
      - met, stretch
@@ -167,8 +167,8 @@
      - fail, pending
    * - release_acts_tt
      - at least 1 changes
-     - 28 changes
-     - tt code=28
+     - 27 changes
+     - tt code=40
      - extracted core, other blocks schematic
      - pass
    * - ripple_code
@@ -191,14 +191,14 @@
      - pass
    * - release_dip
      - at most 25 mV
-     - 40.82 mV
-     - fast_hot code=28
+     - 35.22 mV
+     - fast_hot code=40
      - extracted core, other blocks schematic
      - fail, pending
    * - release_dip_mismatch
      - at most 25 mV
-     - 29.08 mV
-     - tt code=28 to_zero=0 sample 4
+     - 29.44 mV
+     - tt code=28 to_zero=0 sample 1
      - extracted core, other blocks schematic
      - fail, pending
    * - step_low_flags
@@ -209,20 +209,20 @@
      - pass
    * - droop_band
      - at most 40 mV
-     - 51.78 mV
-     - slow_cold
+     - 51.9 mV
+     - fast_hot
      - extracted core, other blocks schematic
      - fail, pending
    * - step_short_droop
      - at most 180 mV
-     - 53.88 mV
-     - slow_cold sample 5
+     - 49.27 mV
+     - slow_hot sample 1
      - extracted core, other blocks schematic
      - pass
    * - step_short_overshoot
      - at most 180 mV
-     - 32.06 mV
-     - tt sample 5
+     - 31.66 mV
+     - tt sample 1
      - extracted core, other blocks schematic
      - pass
    * - step_short_low_flags
@@ -233,8 +233,8 @@
      - pass
    * - step_margin
      - at least 0 mV
-     - 8.33 mV
-     - slow_cold sample 1
+     - 11.13 mV
+     - slow_hot sample 4
      - extracted core, other blocks schematic
      - pass
    * - flag_steps
@@ -249,9 +249,45 @@
      - tt
      - extracted core, other blocks schematic
      - pass
+   * - psrr_aim
+     - at least 36 dB
+     - 48.18 dB
+     - fast_hot vdd=1.1
+     - extracted core, other blocks schematic
+     - pass
+   * - noise_aim
+     - at most 70 uVrms
+     - 65.69 uVrms
+     - slow_hot
+     - extracted core, other blocks schematic
+     - pass
+   * - phase_margin_aim
+     - at least 50 deg
+     - 50.76 deg
+     - fast_hot
+     - extracted core, other blocks schematic
+     - pass
+   * - gate_follow
+     - at least 0.65 V/V
+     - 1.021 V/V
+     - slow_hot vdd=1.1
+     - extracted core, other blocks schematic
+     - pass
+   * - quiescent_corners
+     - at most 250 uA
+     - 247.3 uA
+     - fast_hot
+     - extracted core, other blocks schematic
+     - pass
    * - saturation
      - at least 30 mV
-     - 42.28 mV
+     - 33.13 mV
      - fast_hot
      - schematic core and blocks
      - pass
+   * - pass_saturation
+     - at least 0 mV
+     - -55.39 mV
+     - slow_hot
+     - schematic core and blocks
+     - fail, pending

@@ -277,6 +277,16 @@ and 317 s at tt, slow_cold, slow_hot and fast_hot). The budget deck at fast_hot 
 against the iq run's 378 over the same 62 ns. The budget decks start from the operating point that
 the iq run printed, because with their sources in place gmin and source stepping both failed at tt.
 
+Whole run at four corners
+-------------------------
+
+The whole ``.ci/run`` of commit aa81bf6, in a fresh clone with an empty HOME and four sign-off
+corners, took 20.5 minutes of wall time and 130.0 CPU-minutes (7732 s of user and 65 s of system
+time, ``/usr/bin/time -v``) on 8 cores, against the budget of 150 CPU-minutes and the 30-minute wall
+aim. Its verdicts were SIGNOFF OPEN for hybrid_ldo, with every failure listed, and SIGNOFF PASS for
+ldo_core. The run folders' file times add up to more than twice the measured CPU time in this run,
+so they do not give each bench's CPU time, and no table by bench is given for it.
+
 Bench CPU times of commit 2443b40
 ---------------------------------
 

@@ -18,8 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ermquietrail import noise, post, waveform
 from ermquietrail.waveform import WaveformError
 
-CORNERS = ["tt", "slow_cold", "fast_hot"]
-COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "slow_hot": "tab:orange", "fast_hot": "tab:red"}
 LOADS = {"0.2m": "0.2 mA", "2m": "2 mA"}
 DPI = 90
 SIZE = (600 / DPI, 400 / DPI)

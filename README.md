@@ -45,13 +45,13 @@ unit at a time.
 
 | Block | Form | Design |
 |---|---|---|
-| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 8,051 um2, with the pass device on wide buses and TopMetal1 pins (`doc/ldo_core_layout.md`); every bench of the regulator but the saturation bench simulates its extracted netlist |
-| ota_fc | xschem | PMOS-input folded cascode, input pair 60u/1.2u, 10u/1.2u mirror, cascode gate from a sink and cascode replica stack, R-C branch of 22.5 kOhm and 3 pF that sets the mid-band gain |
+| ldo_core | SPICE, drawn in Magic | ota_fc, buf_sf and pass_pmos as one cell, 9,107 um2, with the pass device on wide buses and TopMetal1 pins (`doc/ldo_core_layout.md`); every bench of the regulator but the saturation bench simulates its extracted netlist |
+| ota_fc | xschem | PMOS-input folded cascode, input pair 100u/0.8u, the fold's NMOS sinks as its mirror so that the output is referred to VSS and the pass gate follows VIN, sources of 15u/1.8u from the bias with 12.5 kOhm in the x side's drain, a 0.3-unit trim source into the diode, an output cascode biased from a sink and cascode replica stack, and an R-C branch of 22.5 kOhm and 3 pF that sets the mid-band gain (`doc/notes/psrr-gate-against-vin.md`) |
 | buf_sf | xschem | NMOS common-source stage into a PMOS diode at 1:56 of the pass device, with a shunt loop that senses the pass gate and returns current to it, a standing current for light-load gm and a clamp that holds the OTA's R-C branch 0.15 V below its no-load level |
 | pass_pmos | xschem | 140u/0.13u in 28 fingers |
 | ladder | xschem | compensated rppd divider, fb at 1/3 (23 kOhm at the tap) and a separate threshold string for 0.84 and 0.96 V |
 | cmp_sa | xschem | static PMOS preamplifier before a PMOS-input StrongARM and SR latch |
-| array_unit, array_bias | xschem | PMOS unit and driver; the drivers' low level comes from a replica unit, 36 to 44 uA a unit over the corners (array_unit block benches, schematic) |
+| array_unit, array_bias | xschem | PMOS unit and driver; the drivers' low level comes from a replica unit, 35 to 42 uA a unit over the corners (operating point check of the noise bench with code 28, `doc/notes/array-unit-current-after-bias.md`) |
 | bias | xschem | a narrow NMOS diode at high current density against a weak-inversion NMOS over rppd, with start-up, for a unit current that holds the loop's crossover within 1.2 times over the corners at 0.2 mA (`doc/notes/bias-loop-gm-spread.md`) |
 | clk_buf, cap_out | xschem | clock inverter chain, 199 pF of cap_cmim |
 | pmos_array, ldo_analog, hybrid_ldo | SPICE | the levels above the leaves |
@@ -61,35 +61,35 @@ unit at a time.
 
 The datasheet, `doc/datasheet.rst`, holds the full results with their curves. The table below is
 its results table, written by `scripts/datasheet_table.py --markdown` from the report of the sign-off
-run that `.ci/run` made on 2026-12-23 in a fresh clone of commit 2443b40 with an empty HOME
-(`signoff run signoff/hybrid_ldo.toml`, corners tt, slow_cold and fast_hot, mismatch samples as the
-rows name them; verdict SIGNOFF OPEN, every failure on the pending list; the three planted faults
-were caught; 22.1 minutes of wall time and 134 CPU-minutes of user time on 8 cores). In every bench
-of the regulator the core (OTA, buffer and pass device) is its extracted layout, capacitance only,
-and every other block is its schematic netlist with estimated wire loads; the quiescent bench
-simulates the routed controller as kit cells, and the saturation bench the core's schematic. The
-model row compares the Python model with a transistor step at each corner (`doc/model.rst`); the
-logic rows run in Icarus (`doc/logic.rst`) and the flow rows come from the kit's OpenROAD flow
-(`doc/flow.rst`).
+run that `.ci/run` made on 2026-12-24 in a fresh clone of commit aa81bf6 with an empty HOME
+(`signoff run signoff/hybrid_ldo.toml`, corners tt, slow_cold, slow_hot and fast_hot, mismatch
+samples as the rows name them; verdict SIGNOFF OPEN, every failure on the pending list; the three
+planted faults were caught; 20.5 minutes of wall time and 130.0 CPU-minutes of user and system time
+on 8 cores). In every bench of the regulator the core (OTA, buffer and pass device) is its extracted
+layout, capacitance only, and every other block is its schematic netlist with estimated wire loads;
+the quiescent bench simulates the routed controller as kit cells, and the saturation bench the
+core's schematic. The model row compares the Python model with a transistor step at each corner
+(`doc/model.rst`); the logic rows run in Icarus (`doc/logic.rst`) and the flow rows come from the
+kit's OpenROAD flow (`doc/flow.rst`).
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | within ±30 mV | -1.709 mV | tt | extracted core, other blocks schematic | pass |
-| function | within ±30 mV | -6.115 mV | slow_cold | extracted core, other blocks schematic | pass |
-| droop | at most 180 mV | 51.78 mV | slow_cold | extracted core, other blocks schematic | pass |
-| overshoot | at most 180 mV | 50.73 mV | slow_cold | extracted core, other blocks schematic | pass |
-| ripple | at most 3 mVpp | 0.0634 mVpp | fast_hot | extracted core, other blocks schematic | pass |
-| ripple_mismatch | at most 3 mVpp | 0.01222 mVpp | tt sample 3 | extracted core, other blocks schematic | pass |
-| noise | at most 80 uVrms | 70.45 uVrms | fast_hot | extracted core, other blocks schematic | pass |
-| dc_error | within ±30 mV | -7.407 mV | slow_cold vdd=1.1 sample 4 | extracted core, other blocks schematic | pass |
-| psrr | at least 30 dB | 31.53 dB | slow_cold vdd=1.1 | extracted core, other blocks schematic | pass |
-| phase_margin | at least 45 deg | 50.56 deg | fast_hot | extracted core, other blocks schematic | pass |
-| quiescent | at most 250 uA | 236 uA | tt | extracted core, other blocks schematic | pass |
-| startup | at most 5 us | 0.133 us | fast_hot | extracted core, other blocks schematic | pass |
+| function_tt | within ±30 mV | 1.25 mV | tt | extracted core, other blocks schematic | pass |
+| function | within ±30 mV | 3.115 mV | fast_hot | extracted core, other blocks schematic | pass |
+| droop | at most 180 mV | 51.9 mV | fast_hot | extracted core, other blocks schematic | pass |
+| overshoot | at most 180 mV | 48.02 mV | fast_hot | extracted core, other blocks schematic | pass |
+| ripple | at most 3 mVpp | 0.06154 mVpp | fast_hot | extracted core, other blocks schematic | pass |
+| ripple_mismatch | at most 3 mVpp | 0.01225 mVpp | tt sample 5 | extracted core, other blocks schematic | pass |
+| noise | at most 80 uVrms | 65.69 uVrms | slow_hot | extracted core, other blocks schematic | pass |
+| dc_error | within ±30 mV | -6.077 mV | slow_cold vdd=1.1 sample 1 | extracted core, other blocks schematic | pass |
+| psrr | at least 30 dB | 48.18 dB | fast_hot vdd=1.1 | extracted core, other blocks schematic | pass |
+| phase_margin | at least 45 deg | 50.76 deg | fast_hot | extracted core, other blocks schematic | pass |
+| quiescent | at most 250 uA | 214.7 uA | tt | extracted core, other blocks schematic | pass |
+| startup | at most 5 us | 0.1364 us | fast_hot | extracted core, other blocks schematic | pass |
 | readback | at most 0 codes | 0 codes | tt | extracted core, other blocks schematic | pass |
-| flag_low | within ±10 mV | -2.703 mV | tt | extracted core, other blocks schematic | pass |
-| flag_high | within ±10 mV | 4.259 mV | tt | extracted core, other blocks schematic | pass |
-| model_droop | at most 20 % | 6.267 % | fast_hot | model against transistors | pass |
+| flag_low | within ±10 mV | -2.373 mV | tt | extracted core, other blocks schematic | pass |
+| flag_high | within ±10 mV | 4.261 mV | tt | extracted core, other blocks schematic | pass |
+| model_droop | at most 20 % | 6.516 % | tt | model against transistors | pass |
 | logic_bench | at most 0 checks | 0 checks | tt | RTL in Icarus | pass |
 | logic_reset | at most 0 outputs | 0 outputs | tt | RTL and netlist in Icarus | pass |
 | setup_slack_slow | at least 0 ns | 0.1525 ns | tt | routed netlist (OpenROAD) | pass |
@@ -97,37 +97,46 @@ logic rows run in Icarus (`doc/logic.rst`) and the flow rows come from the kit's
 | hold_slack_slow | at least 0 ns | 0.4046 ns | tt | routed netlist (OpenROAD) | pass |
 | hold_slack_fast | at least 0 ns | 0.1345 ns | tt | routed netlist (OpenROAD) | pass |
 | route_violations | at most 0 violations | 0 violations | tt | routed netlist (OpenROAD) | pass |
-| droop_stretch | at most 120 mV | 51.78 mV |  | extracted core, other blocks schematic | met, stretch |
-| recovery | at most 300 ns | 112.2 ns |  | extracted core, other blocks schematic | met, stretch |
+| droop_stretch | at most 120 mV | 51.9 mV |  | extracted core, other blocks schematic | met, stretch |
+| recovery | at most 300 ns | 96.66 ns |  | extracted core, other blocks schematic | met, stretch |
 | array_acts_tt | at least 1 changes | 0 changes | tt | extracted core, other blocks schematic | fail, pending |
-| release_acts_tt | at least 1 changes | 28 changes | tt code=28 | extracted core, other blocks schematic | pass |
+| release_acts_tt | at least 1 changes | 27 changes | tt code=40 | extracted core, other blocks schematic | pass |
 | ripple_code | at most 0 units | 0 units | tt code=28 | extracted core, other blocks schematic | pass |
 | release_low_flags | at most 0 flags | 0 flags | tt code=28 | extracted core, other blocks schematic | pass |
 | release_low_flags_mismatch | at most 0 flags | 0 flags | tt code=28 to_zero=0 sample 1 | extracted core, other blocks schematic | pass |
-| release_dip | at most 25 mV | 40.82 mV | fast_hot code=28 | extracted core, other blocks schematic | fail, pending |
-| release_dip_mismatch | at most 25 mV | 29.08 mV | tt code=28 to_zero=0 sample 4 | extracted core, other blocks schematic | fail, pending |
+| release_dip | at most 25 mV | 35.22 mV | fast_hot code=40 | extracted core, other blocks schematic | fail, pending |
+| release_dip_mismatch | at most 25 mV | 29.44 mV | tt code=28 to_zero=0 sample 1 | extracted core, other blocks schematic | fail, pending |
 | step_low_flags | at most 0 flags | 0 flags | tt | extracted core, other blocks schematic | pass |
-| droop_band | at most 40 mV | 51.78 mV | slow_cold | extracted core, other blocks schematic | fail, pending |
-| step_short_droop | at most 180 mV | 53.88 mV | slow_cold sample 5 | extracted core, other blocks schematic | pass |
-| step_short_overshoot | at most 180 mV | 32.06 mV | tt sample 5 | extracted core, other blocks schematic | pass |
+| droop_band | at most 40 mV | 51.9 mV | fast_hot | extracted core, other blocks schematic | fail, pending |
+| step_short_droop | at most 180 mV | 49.27 mV | slow_hot sample 1 | extracted core, other blocks schematic | pass |
+| step_short_overshoot | at most 180 mV | 31.66 mV | tt sample 1 | extracted core, other blocks schematic | pass |
 | step_short_low_flags | at most 0 flags | 0 flags | tt sample 1 | extracted core, other blocks schematic | pass |
-| step_margin | at least 0 mV | 8.33 mV | slow_cold sample 1 | extracted core, other blocks schematic | pass |
+| step_margin | at least 0 mV | 11.13 mV | slow_hot sample 4 | extracted core, other blocks schematic | pass |
 | flag_steps | at most 0 codes | 0 codes | tt | extracted core, other blocks schematic | pass |
 | flag_inband | at most 0 flags | 0 flags | tt | extracted core, other blocks schematic | pass |
-| saturation | at least 30 mV | 42.28 mV | fast_hot | schematic core and blocks | pass |
+| psrr_aim | at least 36 dB | 48.18 dB | fast_hot vdd=1.1 | extracted core, other blocks schematic | pass |
+| noise_aim | at most 70 uVrms | 65.69 uVrms | slow_hot | extracted core, other blocks schematic | pass |
+| phase_margin_aim | at least 50 deg | 50.76 deg | fast_hot | extracted core, other blocks schematic | pass |
+| gate_follow | at least 0.65 V/V | 1.021 V/V | slow_hot vdd=1.1 | extracted core, other blocks schematic | pass |
+| quiescent_corners | at most 250 uA | 247.3 uA | fast_hot | extracted core, other blocks schematic | pass |
+| saturation | at least 30 mV | 33.13 mV | fast_hot | schematic core and blocks | pass |
+| pass_saturation | at least 0 mV | -55.39 mV | slow_hot | schematic core and blocks | fail, pending |
 
-Four rows of the project's own are listed misses in `signoff/pending`, each with three recorded
-attempts: array_acts_tt (a specified step stays inside the band by design), droop_band (44.4 to
-51.8 mV against 40 mV, `doc/notes/droop-band-40mv.md`), and release_dip and release_dip_mismatch
-(13.0 to 40.8 mV at the corners and 25.6 to 29.1 mV over the five tt samples, against 25 mV, with no
-low flag anywhere, `doc/notes/release-paced-step-down.md`). The quiescent current, 236.0 uA at tt, is
-within the specification's 250 uA but above the 229.7 uA of the design before the droop work
-(`doc/notes/quiescent-after-droop-work.md`).
+Five rows are listed misses in `signoff/pending`: array_acts_tt (a specified step stays inside the
+band by design), droop_band (39.5 to 51.9 mV over the four corners against 40 mV,
+`doc/notes/droop-band-40mv.md`), release_dip and release_dip_mismatch (0.3 to 35.2 mV at the
+corners and 22.0 to 29.4 mV over the five tt samples, against 25 mV, with no low flag anywhere,
+`doc/notes/release-paced-step-down.md`), and pass_saturation (the pass device is 55.4 mV into triode
+at slow_hot and 13.6 mV at slow_cold at 2 mA and the 0.2 V dropout,
+`doc/notes/pass-device-triode-at-dropout.md`). PSRR at 10 kHz and 1.1 V is 48.2 to 51.9 dB at the
+four corners, with the pass gate following VIN by 0.83 to 1.02 V/V
+(`doc/notes/psrr-gate-against-vin.md`); the quiescent current is 214.7 uA at tt and at most
+247.3 uA (fast_hot) at every corner.
 
 In the same run the drawn core on its own (`signoff run signoff/ldo_core.toml`, SIGNOFF PASS,
-extracted with wire resistance) passes DRC and LVS with an area of 8,051 um2, its input offset in
-closed loop lies within -1.13 to +1.07 mV over 20 mismatch samples, and its VOUT moves -3.2, -5.1
-and -3.0 mV at tt, slow_cold and fast_hot from 0.2 to 2.6 mA (row load_regulation, at most 10 mV).
+extracted with wire resistance) passes DRC and LVS with an area of 9,107 um2, its input offset in
+closed loop lies within -1.57 to +2.52 mV over 20 mismatch samples, and its VOUT moves -2.2, -3.1, -7.3 and -2.9 mV from
+0.2 to 2.6 mA at tt, slow_cold, slow_hot and fast_hot (row load_regulation, at most 10 mV).
 Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
 
 ## Use

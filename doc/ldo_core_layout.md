@@ -109,7 +109,7 @@ is drawn narrower than its class asks on that layer.
 
 | Class | Nets | Metal2 strap | Metal3 trunk | Metal4 line |
 |---|---|---|---|---|
-| signal | every inner net, REF, FB, VBN, VBP | 0.3 um | 0.3 um | 0.3 um |
+| signal | every inner net, REF, FB, VBP | 0.3 um | 0.3 um | 0.3 um |
 | supply | VIN, VSS, VOUT | 0.6 um | 1.0 um | 0.6 um |
 
 VOUT has no strap or trunk. It leaves only on its bus and pin.
@@ -147,12 +147,12 @@ Straps below a row are 0.45 um apart, which takes a third off the coupling of ne
 | VSS | metal3 trunk | ground and substrate |
 | REF | metal3 trunk | OTA non-inverting input |
 | FB | metal3 trunk | OTA inverting input |
-| VBN, VBP | metal3 trunks | bias from the bias block |
+| VBP | metal3 trunk | bias from the bias block |
 
 ## Results
 
 `signoff run signoff/ldo_core.toml` ends SIGNOFF PASS. DRC has no error in the kit's KLayout decks,
-LVS matches the schematic (7 ports), and the cell covers 8,051 um2 (run of commit 2443b40). The planted
+LVS matches the schematic (6 ports), and the cell covers 9,107 um2 (run of commit aa81bf6). The planted
 fault `tests/faults/layout_dummy_gates_open.patch` leaves the dummy gates open, and LVS catches it,
 because the 8 NMOS and 6 PMOS dummies no longer drop out.
 
@@ -165,20 +165,21 @@ from 0.2 to 2.6 mA at the operating point. The row load_regulation holds the cha
 
 | Corner | VOUT change, RC extraction | Schematic |
 |---|---|---|
-| tt | -3.17 mV | -3.08 mV |
-| slow_cold | -5.14 mV | -4.90 mV |
-| fast_hot | -3.04 mV | -2.96 mV |
+| tt | -2.25 mV | not run |
+| slow_cold | -3.08 mV | not run |
+| slow_hot | -7.31 mV | not run |
+| fast_hot | -2.91 mV | not run |
 
-The RC column comes from the clean-clone run of commit 2443b40, the schematic column from
-`signoff sim` on the same design. Most of the change is the loop's own, since the schematic gives
--4.90 mV at slow_cold. On the same extraction (`signoff extract signoff/ldo_core.toml
+The RC column comes from the clean-clone run of commit aa81bf6; the schematic column was not rerun
+for this design. The change is largest at slow_hot, where the pass device is in triode at 2.6 mA and
+1.1 V (`doc/notes/pass-device-triode-at-dropout.md`). On the same extraction (`signoff extract signoff/ldo_core.toml
 ldo_core --to build/extracted`, then `python3 -m ermquietrail.pathres build/extracted/ldo_core.spice`),
 the resistance from the VIN port to the pass device's sources is 0.575 Ohm, and from its drains to
 the VOUT port 0.596 Ohm, with the current shared equally by the 28 fingers.
 
 The row offset runs `benches/ldo_core_offset.sp`, which closes the core through a 1:3 divider with
 the ladder's 23 kOhm at 1 mA. Over 20 fixed-seed mismatch samples at tt, fb minus REF lies between
--1.13 and +1.07 mV in the run of commit 2443b40, within the row's ±3.6 mV.
+-1.57 and +2.52 mV in the run of commit aa81bf6, within the row's ±3.6 mV.
 
 The capacitance-only extraction that the regulator's benches simulate
 (`signoff extract signoff/hybrid_ldo.toml ldo_core`) gives the wiring capacitance below on the
@@ -186,15 +187,15 @@ OTA's inner nets, summed over its capacitors.
 
 | Net | Wiring | Largest parts | Coupling to its partner |
 |---|---|---|---|
-| f1 | 48.9 fF | 27.2 fF to VSS, 6.6 fF to tail, 6.3 fF to VBN | 0.7 fF to f2 |
-| f2 | 49.3 fF | 26.7 fF to VSS, 7.0 fF to tail, 5.5 fF to VBN | 0.7 fF to f1 |
-| x | 20.4 fF | 11.7 fF to VIN, 3.4 fF to VSS | 0.8 fF to ota |
-| ota | 17.3 fF | 5.4 fF to VSS, 4.0 fF to VIN, 2.6 fF to nz | 0.8 fF to x |
+| x | 61.2 fF | 24.6 fF to VSS, 10.9 fF to tail, 4.6 fF to xr | 9.8 fF to f2 |
+| f2 | 32.0 fF | 8.2 fF to VSS, 5.5 fF to tail, 3.3 fF to FB | 9.8 fF to x |
+| ota | 16.9 fF | 4.9 fF to VSS, 3.7 fF to xr, 2.0 fF to VIN, 2.0 fF to nz | 0.1 fF to x |
+| xr | 21.3 fF | 6.6 fF to VIN, 4.6 fF to x, 3.2 fF to VSS | 3.7 fF to ota |
 
-Most of the folding nodes' load is the four sink rows, where each of them has a strap beside the
-VSS strap. With this drawing the regulator's stability bench
-(`signoff sim signoff/hybrid_ldo.toml stability --corner fast_hot`) gives its lowest margin, 48.5
-degrees, at 2 mA and code 0, against the specification's 45 degrees.
+x, the diode of the fold's mirror, carries the sinks' gate straps through both sink rows beside the
+output sink's drain straps, which gives most of its coupling to f2. With this drawing the
+regulator's stability bench gives its lowest margin, 50.8 degrees, at fast_hot, 2 mA and code 0
+(clean-clone run of commit aa81bf6), against the specification's 45 degrees.
 
 ## Kit workarounds
 

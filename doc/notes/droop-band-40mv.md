@@ -18,4 +18,4 @@ With slow_hot added the droop was 55.4 mV there (commit 203d2ad), and three slow
 2. The OTA's input pair went from 60u/1.2u to 100u/0.8u, nearer weak inversion, for 1.3 times the gm at the same tail current.
 3. The fold's mirror moved from the PMOS load to the NMOS sinks (`psrr-gate-against-vin.md`), which took the PMOS mirror's pole off the signal path; the sources' drains and the output cascode were narrowed for less capacitance on the output node.
 
-The droop at slow_hot came to 47.2 mV (`signoff sim signoff/hybrid_ldo.toml step --corner slow_hot`, extracted core), and the five slow_hot samples drooped 47.5 to 49.3 mV with margins of 11.1 to 25.3 mV to their own trip levels. The phase margin at fast_hot and 2 mA is 50.8 degrees, at the 50 degree aim, so the remaining 1.18 times at slow_hot needs the OTA's inner poles higher, not more gain. The row stays listed with these figures.
+The droop came to 45.1, 39.5, 47.2 and 51.9 mV at tt, slow_cold, slow_hot and fast_hot (clean-clone run of commit aa81bf6, extracted core), and the five slow_hot samples drooped 44.8 to 49.3 mV with margins of 11.1 to 26.1 mV to their own trip levels. The flat bias took fast_hot's unit current from 7.55 to 4.83 uA, so fast_hot lost the transconductance that the slow corners gained: its droop rose from 44.4 to 51.9 mV, and it is now the worst corner. The phase margin at fast_hot and 2 mA is 50.8 degrees, at the 50 degree aim, so the remaining 1.18 times at slow_hot needs the OTA's inner poles higher, not more gain. The row stays listed with these figures.
