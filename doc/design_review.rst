@@ -364,7 +364,8 @@ is a design deck built from the sign-off psrr deck, with the loop opened at fb.
        side's level by 12.5 kOhm, and a 0.3-unit source balances the sinks
        (``doc/notes/psrr-gate-against-vin.md``).
      - Rows ``psrr`` and ``psrr_aim`` (36 dB, every corner, 1.1 V) and ``gate_follow`` (slow_hot);
-       row ``offset`` of ``ldo_core`` for the balance.
+       row ``offset`` of ``ldo_core`` for the balance. CI: 48.2 to 51.9 dB, the gate following VIN by
+       0.83 to 1.02 V/V.
    * - 36
      - The constant-gm bias followed the rppd corner the wrong way, so the loop's crossover spread
        1.6 times over the corners at one load and fast_hot drew 322 uA.
@@ -372,26 +373,28 @@ is a design deck built from the sign-off psrr deck, with the loop opened at fb.
      - A narrow NMOS diode at high density against a weak-inversion NMOS over rppd
        (``doc/notes/bias-loop-gm-spread.md``).
      - ``stability`` bench (crossover per load in its log); ``startup`` bench and the ``bias_start``
-       block bench at every corner.
+       block bench at every corner. CI: 21.3 to 25.3 MHz at 0.2 mA, start-up within 0.14 us.
    * - 37
      - The droop's budget by the crossover formula overstated it; by the fitted transconductance
        slow_hot needed 1.39 times today's.
      - serious
      - The flat bias and a 100u/0.8u input pair (``doc/notes/droop-band-40mv.md``, fourth attempt).
-     - Rows ``droop_band`` (listed) and ``step_margin`` at tt and slow_hot.
+     - Rows ``droop_band`` (listed) and ``step_margin`` at tt and slow_hot. CI: 39.5 to 51.9 mV, the
+       slow_hot samples 11.1 mV or more from their own trip levels.
    * - 38
      - Output noise of 76.2 uVrms at slow_hot, nearly all the OTA's flicker noise (PMOS mirror 40 %,
        input pair 36 %).
      - moderate
      - The PMOS mirror left the signal path, the pair's area rose from 72 to 80 um2 a side.
-     - Rows ``noise`` and ``noise_aim`` (70 uVrms, every corner).
+     - Rows ``noise`` and ``noise_aim`` (70 uVrms, every corner). CI: 54.3 to 65.7 uVrms.
    * - 39
      - Quiescent current was held at tt only, and its bench took 600 CPU-seconds.
      - serious
      - The quiescent bench starts from the operating point and averages two clock periods; a row
        holds the specification's 250 uA at every corner; ``make budget`` splits the current by block
        (``doc/current_budget.rst``).
-     - Rows ``quiescent`` and ``quiescent_corners``; ``tests/test_budget.py``.
+     - Rows ``quiescent`` and ``quiescent_corners``; ``tests/test_budget.py``. CI: 214.7 uA at tt,
+       199.4 to 247.3 uA over the corners.
    * - 40
      - The release post took dips from runs whose window closed before VOUT came down (-22.6 to
        -86.0 mV at fast_hot, seed 7), and the held VOUT of slow_hot was slow_cold's.
@@ -423,4 +426,5 @@ is a design deck built from the sign-off psrr deck, with the loop opened at fb.
      - serious
      - dcerr's runs at the project's tolerance, the start-up ended at 1.8 us, the release of code 28
        to zero at tt only, and the quiescent bench from the operating point.
-     - ``doc/throughput.rst``; the measured time of the whole ``.ci/run``.
+     - ``doc/throughput.rst``: the whole ``.ci/run`` of aa81bf6 took 20.5 minutes and 130.0
+       CPU-minutes.
