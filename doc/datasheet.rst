@@ -279,8 +279,8 @@ Quiescent current by block
 sign-off deck (``python3 -m ermquietrail.budget``) in which every block draws its VIN current
 through a zero-volt source of its own. Whole blocks are found by their cells, and the parts of the
 core and of the comparators by the roles of their devices: the OTA's tail at the input pair's
-common source, its cascode bias at the cascodes' gates and its folded branches above the
-cascodes; the buffer's standing current as the VBP-gated device on the pass gate, its clamp as the
+common source, its cascode bias at the cascode's gate, and its folded branches as the sources on
+the fold nodes (through the x side's resistor too) and on the cascode's drain; the buffer's standing current as the VBP-gated device on the pass gate, its clamp as the
 NMOS follower from VIN with its bias, and the diode and shunt loop as the other devices on or around
 the pass gate; the comparator's preamplifier at its input pair's common source, its clock inverter
 on CLK, and its latch as the rest. The script stops when a role finds no device, when a device that

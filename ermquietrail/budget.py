@@ -144,7 +144,7 @@ def sharing(devices, first, second):
 def core_roles(cell):
     """{role: devices} of the drawn core (OTA, buffer and pass device as one flat cell)."""
     vin, vss, vout = port(cell, "vin"), port(cell, "vss"), port(cell, "vout")
-    ref, fb, vbn, vbp = port(cell, "ref"), port(cell, "fb"), port(cell, "vbn"), port(cell, "vbp")
+    ref, fb, vbp = port(cell, "ref"), port(cell, "fb"), port(cell, "vbp")
     mos = [device for device in cell.devices if device.kind in ("pmos", "nmos")]
     fed = powered(cell, vin)
     roles = {}
@@ -155,13 +155,21 @@ def core_roles(cell):
         raise BudgetError(f"{cell.name}: the pass device has gates {sorted(gates)}, not one")
     gate = gates.pop()
 
-    # ota: tail at the input pair's common source, cascodes above the fold, mirror on the branches
+    # ota: tail at the input pair's common source, cascodes above the fold, and the branches'
+    # sources on the fold nodes (through a resistor too) and on the cascodes' drains
     tail = sharing(mos, ref, fb)
     pair = [device for device in mos if device.gate in (ref, fb)]
     fold = {net for device in pair for net in device.channel} - tail
-    cascodes = [device for device in mos if device.channel & fold and device.gate != vbn
-                and not device.channel & (tail | {vss, vin})]
-    branches = {net for device in cascodes for net in device.channel} - fold
+    cascodes = [device for device in mos if device.channel & fold and not device.channel & (tail | {vss, vin})]
+    resistors = [device for device in cell.devices if device.kind in ("rppd", "rhigh", "rsil")]
+    # an extracted resistor comes in segments, so follow the chain to its far end
+    beyond = set(fold)
+    while True:
+        grown = beyond | {net for device in resistors if device.channel & beyond for net in device.channel}
+        if grown == beyond:
+            break
+        beyond = grown
+    branches = ({net for device in cascodes for net in device.channel} | fold | beyond) - tail
     cascode_gates = {device.gate for device in cascodes}
     roles["OTA tail"] = [device for device in fed if device.channel & tail]
     roles["OTA cascode bias"] = [device for device in fed if device.channel & cascode_gates]

@@ -8,7 +8,7 @@ from ermquietrail import budget
 CASE = Path(__file__).resolve().parent / "cases" / "budget_small.spice"
 
 EXPECTED = {
-    "OTA tail": {"x1"}, "OTA cascode bias": {"x10"}, "OTA folded branches": {"x8", "x9"},
+    "OTA tail": {"x1"}, "OTA cascode bias": {"x10"}, "OTA folded branches": {"x8", "x9", "x28"},
     "buffer standing current": {"x19"}, "buffer clamp": {"x20", "x22"},
     "buffer diode and shunt loop": {"x13", "x14", "x17", "x18"}, "pass device": {"x23", "x24"},
 }
@@ -52,7 +52,7 @@ def test_a_missing_block_fails():
 
 
 def test_a_device_with_no_role_fails():
-    extra = CASE.read_text().replace("C1 VIN gate 1f", "X27 spare VBN VIN VIN sg13_lv_pmos w=1u l=1u")
+    extra = CASE.read_text().replace("C1 VIN gate 1f", "X27 spare VBP VIN VIN sg13_lv_pmos w=1u l=1u")
     with pytest.raises(budget.BudgetError, match="x27"):
         budget.split(extra)
 

@@ -1,14 +1,16 @@
 budget split: every block at its smallest
-.subckt ldo_core VIN VSS REF FB VOUT VBN VBP
+.subckt ldo_core VIN VSS REF FB VOUT VBP
 X1 tail VBP VIN VIN sg13_lv_pmos w=6u l=2u
-X2 f1 REF tail tail sg13_lv_pmos w=7.5u l=1.2u
-X3 tail FB f2 tail sg13_lv_pmos w=7.5u l=1.2u
-X4 f1 VBN VSS VSS sg13_lv_nmos w=8.5u l=4u
-X5 VSS VBN f2 VSS sg13_lv_nmos w=8.5u l=4u
-X6 x vcn f1 VSS sg13_lv_nmos w=4u l=0.5u
-X7 f2 vcn ota VSS sg13_lv_nmos w=4u l=0.5u
-X8 VIN x x VIN sg13_lv_pmos w=5u l=1.2u
-X9 ota x VIN VIN sg13_lv_pmos w=5u l=1.2u
+X2 x REF tail tail sg13_lv_pmos w=6.25u l=0.8u
+X3 tail FB f2 tail sg13_lv_pmos w=6.25u l=0.8u
+X4 x x VSS VSS sg13_lv_nmos w=4.25u l=2u
+X5 VSS x f2 VSS sg13_lv_nmos w=4.25u l=2u
+X6 xr xs VSS rppd w=0.5u l=6.25u
+X29 xs x VSS rppd w=0.5u l=6.25u
+X7 f2 vcn ota VSS sg13_lv_nmos w=2.5u l=0.5u
+X8 VIN VBP xr VIN sg13_lv_pmos w=3.75u l=1.8u
+X9 ota VBP VIN VIN sg13_lv_pmos w=3.75u l=1.8u
+X28 x VBP VIN VIN sg13_lv_pmos w=1.2u l=2u
 X10 VIN VBP vcn VIN sg13_lv_pmos w=4u l=2u
 X11 vcn vcn VSS VSS sg13_lv_nmos w=4u l=0.5u
 X12 gate ota VSS VSS sg13_lv_nmos w=2u l=0.2u
@@ -71,7 +73,7 @@ xinv1 EN1 EN0 VIN VSS sg13g2_inv_1
 .ends ldo_ctrl
 .subckt ldo_analog VIN VSS VOUT VREF CLK EN0 EN1
 xbias VIN VSS vbn vbp bias
-xcore VIN VSS VREF fb VOUT vbn vbp ldo_core
+xcore VIN VSS VREF fb VOUT vbp ldo_core
 xladder VOUT VSS fb tlo thi ladder
 xclock VIN VSS CLK clk_int clk_buf
 xlow VIN VSS VREF tlo clk_int flag_lo flag_lo_b cmp_sa
