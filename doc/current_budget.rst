@@ -7,65 +7,65 @@
      - slow_hot
      - fast_hot
    * - bias
-     - 10.5
-     - 7.2
+     - 11.2
      - 10.6
-     - 15.7
+     - 13.2
+     - 12.8
    * - OTA tail
-     - 57.5
-     - 38.7
-     - 59.5
-     - 88.0
+     - 48.9
+     - 46.6
+     - 59.7
+     - 56.3
    * - OTA folded branches
-     - 40.5
-     - 32.4
-     - 40.4
-     - 53.2
+     - 36.2
+     - 34.5
+     - 43.9
+     - 41.7
    * - OTA cascode bias
-     - 4.9
-     - 3.3
-     - 5.1
-     - 7.5
-   * - buffer standing current
-     - 51.4
-     - 35.5
-     - 54.0
-     - 68.1
-   * - buffer clamp
-     - 4.9
-     - 3.2
+     - 4.2
+     - 3.9
      - 5.0
-     - 7.7
+     - 4.8
+   * - buffer standing current
+     - 43.6
+     - 42.6
+     - 53.8
+     - 46.2
+   * - buffer clamp
+     - 4.2
+     - 3.7
+     - 5.0
+     - 5.1
    * - buffer diode and shunt loop
      - 1.5
      - 1.2
-     - 1.2
+     - 1.3
      - 1.9
    * - pass device
      - 12.2
-     - 11.1
-     - 11.0
-     - 13.4
+     - 11.3
+     - 11.2
+     - 13.3
    * - ladder from VOUT
      - 10.9
      - 10.0
-     - 9.8
-     - 12.1
+     - 9.9
+     - 12.0
    * - array_bias from VOUT
      - 1.2
-     - 1.1
-     - 1.2
      - 1.3
+     - 1.3
+     - 1.2
    * - array_bias from VIN
      - 9.9
-     - 8.1
-     - 7.4
-     - 11.6
+     - 8.0
+     - 7.5
+     - 10.3
    * - array units
      - 0.0
+     - -0.0
      - 0.0
      - 0.0
-     - 0.1
    * - comparator preamplifiers
      - 6.1
      - 3.9
@@ -73,8 +73,8 @@
      - 8.9
    * - comparator latches
      - 8.7
+     - 7.7
      - 7.8
-     - 7.9
      - 10.6
    * - comparator clock inverters
      - 3.0
@@ -88,19 +88,19 @@
      - 6.3
    * - controller
      - 19.5
-     - 17.2
-     - 17.4
-     - 25.6
+     - 17.8
+     - 17.0
+     - 25.7
    * - sum of the blocks from VIN
-     - 236.0
-     - 177.2
-     - 231.7
-     - 322.1
+     - 214.8
+     - 199.5
+     - 237.7
+     - 247.3
    * - supply
-     - 236.0
-     - 177.2
-     - 231.7
-     - 322.1
+     - 214.8
+     - 199.5
+     - 237.7
+     - 247.3
 
 .. list-table:: Supply current by block at the operating point, clock stopped, reset held (uA)
    :header-rows: 1
@@ -111,60 +111,60 @@
      - slow_hot
      - fast_hot
    * - bias
-     - 10.5
-     - 7.2
+     - 11.2
      - 10.6
-     - 15.7
+     - 13.2
+     - 12.8
    * - OTA tail
-     - 57.5
-     - 38.7
-     - 59.5
-     - 88.0
+     - 48.9
+     - 46.6
+     - 59.7
+     - 56.3
    * - OTA folded branches
-     - 40.5
-     - 32.4
-     - 40.4
-     - 53.2
+     - 36.2
+     - 34.5
+     - 43.9
+     - 41.7
    * - OTA cascode bias
-     - 4.9
-     - 3.3
-     - 5.1
-     - 7.5
-   * - buffer standing current
-     - 51.4
-     - 35.5
-     - 54.0
-     - 68.0
-   * - buffer clamp
-     - 4.9
-     - 3.2
+     - 4.2
+     - 3.9
      - 5.0
-     - 7.7
+     - 4.8
+   * - buffer standing current
+     - 43.6
+     - 42.6
+     - 53.8
+     - 46.2
+   * - buffer clamp
+     - 4.2
+     - 3.7
+     - 5.0
+     - 5.1
    * - buffer diode and shunt loop
      - 1.5
      - 1.2
-     - 1.2
+     - 1.3
      - 1.9
    * - pass device
-     - 12.1
-     - 11.1
-     - 11.0
-     - 13.3
+     - 12.2
+     - 11.3
+     - 11.2
+     - 13.2
    * - ladder from VOUT
      - 10.9
      - 10.0
-     - 9.8
+     - 9.9
      - 12.1
    * - array_bias from VOUT
      - 1.2
-     - 1.1
-     - 1.2
      - 1.3
+     - 1.3
+     - 1.2
    * - array_bias from VIN
      - 9.9
-     - 8.1
-     - 7.4
-     - 11.6
+     - 8.0
+     - 7.5
+     - 10.3
    * - array units
      - 0.0
      - 0.0
@@ -196,12 +196,12 @@
      - 0.0
      - 2.8
    * - sum of the blocks from VIN
-     - 199.3
-     - 144.5
-     - 198.8
-     - 278.8
+     - 178.0
+     - 166.4
+     - 205.2
+     - 204.0
    * - supply
-     - 199.3
-     - 144.5
-     - 198.8
-     - 278.8
+     - 178.0
+     - 166.4
+     - 205.2
+     - 204.0

@@ -288,7 +288,7 @@ draws from VIN fits no role, and when the blocks from VIN do not add up to the s
 within 1 %. The pass device's row is the current that the blocks on VOUT draw, of which the ladder
 and array_bias are also shown. The first table is the mean over the quiescent bench's two clock
 periods, and the second the operating point from which it starts, with the clock low and the
-controller in reset. Both come from ``make budget`` at commit bad6de5 (extracted core, the other
+controller in reset. Both come from ``make budget`` on commit aa81bf6 with the role finder of commit c7454df (extracted core, the other
 blocks' schematics, the routed controller as kit cells).
 
 .. include:: current_budget.rst
