@@ -2,7 +2,7 @@
 
 At ss, wcs, 85 C and 1.1 V the PSRR at 10 kHz and 1 mA was 28.7 dB against the specification's 30 dB (`signoff sim signoff/hybrid_ldo.toml psrr --corner slow_hot`, extracted core of commit f25eea3). With the loop opened at fb (design deck built from the sign-off psrr deck with the schematic core), the loop gain at 10 kHz was 48.2 dB and the open-loop injection from VIN to VOUT +19.5 dB. The OTA output followed VIN by 1.12 V/V and the buffer's inverting NMOS stage turned that into a pass gate that moved against VIN (-0.34 V/V), so VIN ripple reached the pass device's gate-source voltage amplified.
 
-The cause was the OTA's PMOS mirror. Its diode node follows VIN, and the folded cascode's output copies the diode node, because both cascoded branches must carry equal currents. A cascode on the PMOS mirror changed nothing (slow_cold open-loop tracking 1.04 V/V with and without it), and an ideal bias and an ideal tail current left the tracking above 1. Neither a longer mirror (10u/2.5u: PSRR at slow_hot fell to 20.5 dB, the mirror lost its headroom at 1.1 V) nor a wider buffer input (PSRR unchanged, phase margin down by 5 to 13 degrees) touched the cause.
+The cause was the OTA's PMOS mirror. Its diode node follows VIN, and the folded cascode's output copies the diode node, because both cascoded branches must carry equal currents. The OTA alone in a design deck, with ideal bias voltages and an ideal tail current, still followed VIN by 1.06 V/V, and by 3.3 V/V once a cascode was added to the PMOS mirror, so more output resistance made it worse. Neither a longer mirror (10u/2.5u: PSRR at slow_hot fell to 20.5 dB, the mirror lost its headroom at 1.1 V) nor a wider buffer input (PSRR unchanged, phase margin down by 5 to 13 degrees) touched the cause.
 
 Fix (commits dec387a to afd5928): the mirror moved to the NMOS sinks at the fold, a diode at the input pair's x side, and the top of both folded branches became current sources from VBP. The output now copies a node that is referred to VSS. Three details followed from simulation:
 
