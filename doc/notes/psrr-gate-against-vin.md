@@ -8,6 +8,6 @@ Fix (commits dec387a to afd5928): the mirror moved to the NMOS sinks at the fold
 
 1. A low-voltage cascode on the diode side needs the diode's gate-source voltage to exceed two saturation voltages, which it does not at slow_hot (x-side cascode 7 to 33 mV into triode), so the diode is plain and only the output branch keeps its cascode.
 2. The diode sits 70 to 100 mV above the output sink's drain, and the 2 um sinks have about 16 uS of output conductance, so the mirror was 1.3 uA out at tt (+10 to +16 mV at VOUT). A 1.2u/2u source from VBP (0.3 of a bias unit) into the diode balances it: -1.5 to +0.4 mV at VOUT over tt, slow_hot and fast_hot.
-3. The two sources then saw different drain voltages, and their unequal output conductance left the OTA output following VIN by 0.37 V/V at slow_hot. A 12.5 kOhm rppd in the x-side source's drain sets it at the output side's level (0.83 V/V gate tracking at slow_hot, 1.1 V, design deck).
+3. The two sources then saw different drain voltages, and their unequal output conductance left the OTA output following VIN by 0.37 V/V at slow_hot. A 12.5 kOhm rppd in the x-side source's drain sets it at the output side's level (0.83 V/V gate tracking at slow_hot and 1.1 V in the design deck before the input pair was widened; 0.83 to 1.02 V/V over the four corners in the clean-clone run of commit aa81bf6).
 
-The psrr bench now prints the gate's in-phase tracking of VIN and the open-loop injection beside the figure. The figures at each corner are in the datasheet, from the sign-off run.
+The psrr bench now prints the gate's in-phase tracking of VIN and the open-loop injection beside the figure. PSRR in that run is 48.2 to 51.9 dB at 1.1 V over the four corners; the figures by corner are in the datasheet.
