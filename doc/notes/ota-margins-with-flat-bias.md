@@ -21,3 +21,5 @@ cascode replica (xm11) gives 37.5 mV on xm6 at slow_cold, 41.9 mV on xm5 at fast
 xm6 at slow_hot, while the fast_hot margin at 2 mA falls from 63.3 to 61.5 degrees and the
 crossovers move by less than 2 %. The wider mirror moves its pole and its noise and PSRR, which the
 OTA's own benches must check.
+
+The OTA was changed afterwards: the fold's mirror moved to the NMOS sinks and the mirror-side cascode is gone (`psrr-gate-against-vin.md`). With this bias the saturation row then gives 114.9, 69.4, 39.8 and 33.1 mV at tt, slow_cold, slow_hot and fast_hot (clean-clone run of commit aa81bf6, schematic core), so the resizing proposed here was not needed.
