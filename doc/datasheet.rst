@@ -166,8 +166,8 @@ the kit's OpenROAD flow (``doc/flow.rst``).
 
 Rows that are not met are listed with their reasons in ``signoff/pending``.
 
-Analog loop at the four corners
--------------------------------
+Figures at the four corners
+---------------------------
 
 The figures below come from the sign-off run of commit aa81bf6 (``.ci/run`` in a clean clone,
 extracted core, the other blocks' schematics). PSRR, the gate's tracking and the injection are taken
@@ -225,12 +225,50 @@ margin is the least over 0.2, 1 and 2 mA and the release-start codes.
      - 199.4
      - 238.2
      - 247.3
+   * - Settled error in the function sequence (mV)
+     - -0.5 to +1.2
+     - -1.2 to +1.0
+     - -1.0 to +3.1
+     - +0.7 to +3.1
+   * - DC error, both supplies, five samples (mV)
+     - -6.0 to +4.1
+     - -6.1 to +3.7
+     - -5.7 to +5.5
+     - -5.1 to +6.0
+   * - Ripple at 1 mA (uVpp)
+     - 12.0
+     - 9.1
+     - 8.3
+     - 61.5
+   * - Recovery within 15 mV (ns)
+     - 71.6
+     - 73.9
+     - 96.7
+     - 67.5
+   * - Start-up after VIN reaches 90 % (us)
+     - 0
+     - 0
+     - 0.10
+     - 0.14
+   * - Release dip, codes 28 / 40 (mV)
+     - 25.2 / 26.3
+     - 12.2 / 12.3
+     - 0.3 / 9.9
+     - 33.9 / 35.2
+   * - Model against transistor droop (%)
+     - 6.5
+     - 5.8
+     - 4.7
+     - 6.2
 
 The crossover at 0.2 mA, where the specified step starts, stays within 1.19 times over the corners
 because the bias holds the loop's transconductance (``doc/notes/bias-loop-gm-spread.md``); at 2 mA
 slow_hot lags, since the pass device runs into triode at the dropout there. The step's mismatch
-samples at slow_hot drooped 44.8 to 49.3 mV and kept 11.1 to 26.1 mV from their own low trip levels
-(rows ``step_short_droop`` and ``step_margin``, tt and slow_hot together).
+samples drooped 44.8 to 47.4 mV at tt and 47.5 to 49.3 mV at slow_hot, and their lowest VOUT kept
+13.1 to 26.1 mV (tt) and 11.1 to 25.3 mV (slow_hot) above their own low trip levels (rows
+``step_short_droop`` and ``step_margin``). A start-up of 0 us had settled before VIN reached 90 %.
+The release dip is measured from the held forced code at 1 mA; code 28 lies below the load at
+slow_hot (see Forced codes).
 
 Saturation margin
 -----------------
