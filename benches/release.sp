@@ -35,7 +35,7 @@ roverride override_level override 1k
 * returns to; the transient starts from the pwl's zero, since no unit is on before load_on
 iload vout 0 dc 1m pwl(0 0 {load_on} 0 {load_on+1n} 1m)
 
-* frozen-code operating points at 1 mA by corner (benches/common/analog.spice with frozen.spice, as
+* frozen-code operating points at 1 mA by corner (commit aa81bf6, benches/common/analog.spice with frozen.spice, as
 * the noise bench's check prints them), so that the force starts near its own settled state and the
 * ota starts on its clamp. slow_cold and slow_hot share their supply, and hot marks the latter
 .param held_vout={code == 40 ? (vdd < 1.15 ? (hot ? 0.967 : 0.989) : vdd < 1.26 ? 1.106 : 1.239) : (vdd < 1.15 ? (hot ? 0.903 : 0.930) : vdd < 1.26 ? 1.050 : 1.182)}
